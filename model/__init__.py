@@ -1,0 +1,1 @@
+"""Blotherm model and measurements."""

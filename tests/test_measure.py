@@ -1,0 +1,354 @@
+"""Tests of the bench measurements."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.measure import (
+    MeasureError, average_power, code_error, codes_at, dnl_inl, edge_times, ideal_code,
+    ideal_thresholds, is_monotonic, main, ramp_signal, read_numbers, read_wrdata,
+    settle_error, sine_signal, threshold_error, worst)
+
+ROOT = Path(__file__).resolve().parents[1]
+LSB_WIDE = 1.2 / 16
+LSB_NARROW = 0.6 / 16
+PERIOD = 4e-9
+FREQUENCY = 117.5e6
+TSTART = 2e-9
+FIRST_EDGE = 10e-9
+VDD = 1.8
+
+
+def write_wrdata(path, time, *vectors):
+    """Write vectors the way ngspice wrdata does: a time and value pair per vector."""
+    with open(path, "w") as handle:
+        for index, t in enumerate(time):
+            fields = []
+            for vector in vectors:
+                fields += [f"{t:.8e}", f"{vector[index]:.8e}"]
+            handle.write(" " + "  ".join(fields) + "\n")
+
+
+def d_waveforms(codes, edges, latency=1.5e-9, transition=50e-12):
+    """D[3:0] levels that take each code a latency after its sampling edge."""
+    time = [0.0]
+    levels = [0]
+    for edge, code in zip(edges, codes):
+        time += [edge + latency, edge + latency + transition]
+        levels += [levels[-1], code]
+    time.append(edges[-1] + 2 * PERIOD)
+    levels.append(levels[-1])
+    levels = np.array(levels)
+    bits = [VDD * ((levels >> shift) & 1) for shift in (3, 2, 1, 0)]
+    return np.array(time), bits
+
+
+@pytest.fixture
+def sine_codes():
+    """Codes of a 0.97 full-scale sine seen 150 ps late, at the 0.6 V range."""
+    amplitude = 0.97 * 0.3
+    signal = sine_signal(amplitude, FREQUENCY, 0.0, TSTART)
+    edges = edge_times(FIRST_EDGE, PERIOD, 100)
+    codes = ideal_code(signal(edges + 150e-12), LSB_NARROW)
+    return codes, edges, amplitude
+
+
+# Ideal code
+
+@pytest.mark.parametrize("lsb", [LSB_WIDE, LSB_NARROW])
+def test_ideal_code_at_and_around_thresholds(lsb):
+    for k in range(1, 16):
+        threshold = (k - 8) * lsb
+        assert ideal_code(threshold, lsb) == k - 1
+        assert ideal_code(threshold + 1e-6, lsb) == k
+        assert ideal_code(threshold - 1e-6, lsb) == k - 1
+    assert list(ideal_code([-1.0, 1e-6, -1e-6, 1.0], lsb)) == [0, 8, 7, 15]
+
+
+def test_ideal_code_scales_with_range():
+    x = 3.5 * LSB_NARROW
+    assert ideal_code(x, LSB_NARROW) == 11
+    assert ideal_code(x, LSB_WIDE) == 9
+
+
+# Codes from D waveforms
+
+def test_codes_at_reads_bits_in_order():
+    codes = [3, 12, 8, 1, 15, 0]
+    edges = edge_times(FIRST_EDGE, PERIOD, len(codes))
+    time, bits = d_waveforms(codes, edges)
+    assert list(codes_at(time, *bits, edges + PERIOD / 2, VDD)) == codes
+
+    # Reading at the rising edge gives the previous sample's code
+    assert list(codes_at(time, *bits, edges, VDD)) == [0] + codes[:-1]
+
+
+def test_codes_at_refuses_unsettled_bit():
+    edges = edge_times(FIRST_EDGE, PERIOD, 3)
+    time, bits = d_waveforms([5, 10, 5], edges, latency=1.98e-9, transition=50e-12)
+    with pytest.raises(MeasureError, match="unsettled"):
+        codes_at(time, *bits, edges + PERIOD / 2, VDD)
+
+
+def test_codes_at_refuses_time_outside_waveform():
+    edges = edge_times(FIRST_EDGE, PERIOD, 3)
+    time, bits = d_waveforms([5, 10, 5], edges)
+    with pytest.raises(MeasureError, match="outside"):
+        codes_at(time, *bits, edges + 20 * PERIOD, VDD)
+
+
+# Sine and ramp code error
+
+def test_code_error_finds_delay(sine_codes):
+    codes, edges, amplitude = sine_codes
+    signal = sine_signal(amplitude, FREQUENCY, 0.0, TSTART)
+    max_error, tau, errors = code_error(codes, edges, signal, LSB_NARROW)
+    assert max_error == 0
+    assert not errors.any()
+    assert abs(tau - 150e-12) <= 10e-12
+
+
+@pytest.mark.parametrize("amplitude_scale, frequency_scale", [(2, 1), (1, 2)])
+def test_code_error_catches_double_slope(sine_codes, amplitude_scale, frequency_scale):
+    codes, edges, amplitude = sine_codes
+    signal = sine_signal(amplitude_scale * amplitude, frequency_scale * FREQUENCY, 0.0, TSTART)
+    max_error, _, _ = code_error(codes, edges, signal, LSB_NARROW)
+    assert max_error >= 3
+
+
+def test_code_error_catches_swapped_delay_sign(sine_codes):
+    codes, edges, amplitude = sine_codes
+    signal = sine_signal(amplitude, FREQUENCY, 0.0, TSTART)
+    max_error, tau, _ = code_error(codes, edges, signal, LSB_NARROW, window=(-150e-12, -150e-12))
+    assert tau == pytest.approx(-150e-12)
+    assert max_error >= 2
+
+
+def test_code_error_breaks_ties_by_sum_of_errors(sine_codes):
+    codes, edges, amplitude = sine_codes
+    signal = sine_signal(amplitude, FREQUENCY, 0.0, TSTART)
+    peak = int(np.argmax(codes))
+    codes[peak] -= 1
+    max_error, tau, errors = code_error(codes, edges, signal, LSB_NARROW)
+    assert max_error == 1
+    assert abs(tau - 150e-12) <= 10e-12
+    assert list(np.flatnonzero(errors)) == [peak]
+
+
+def test_code_error_prefers_tau_nearest_zero():
+    edges = edge_times(FIRST_EDGE, PERIOD, 8)
+    signal = ramp_signal(-2 * LSB_WIDE, 2 * LSB_WIDE, 0.0, 100e-9)
+    codes = ideal_code(signal(edges), LSB_WIDE)
+    max_error, tau, _ = code_error(codes, edges, signal, LSB_WIDE, window=(-50e-12, 80e-12))
+    assert max_error == 0
+    assert tau == 0.0
+
+
+@pytest.mark.parametrize("first, second", [((30, +1), (45, -2)), ((30, -2), (45, +1))])
+def test_code_error_picks_worst_sample_in_either_order(first, second):
+    edges = edge_times(FIRST_EDGE, PERIOD, 72)
+    tstop = edges[-1] + PERIOD
+    signal = ramp_signal(-9 * LSB_WIDE, 9 * LSB_WIDE, FIRST_EDGE, tstop)
+    codes = ideal_code(signal(edges), LSB_WIDE)
+    for sample, shift in (first, second):
+        codes[sample] += shift
+    max_error, _, errors = code_error(codes, edges, signal, LSB_WIDE)
+    worst_sample = 30 if first[1] == -2 else 45
+    assert max_error == 2
+    assert worst(errors) == (worst_sample, -2.0)
+
+
+def test_ramp_signal_holds_ends():
+    signal = ramp_signal(-0.6, 0.6, 10e-9, 20e-9)
+    assert list(signal([0.0, 10e-9, 15e-9, 20e-9, 30e-9])) == pytest.approx([-0.6, -0.6, 0.0, 0.6, 0.6])
+
+
+# Linearity
+
+def test_dnl_inl_of_one_moved_threshold():
+    thresholds = ideal_thresholds(LSB_NARROW)
+    thresholds[7] += 0.3 * LSB_NARROW
+    dnl, inl, max_dnl, max_inl = dnl_inl(thresholds, LSB_NARROW)
+    expected_dnl = np.zeros(14)
+    expected_dnl[6:8] = [0.3, -0.3]
+    expected_inl = np.zeros(15)
+    expected_inl[7] = 0.3
+    assert dnl == pytest.approx(expected_dnl, abs=1e-9)
+    assert inl == pytest.approx(expected_inl, abs=1e-9)
+    assert (max_dnl, max_inl) == pytest.approx((0.3, 0.3))
+    assert threshold_error(thresholds, LSB_NARROW)[7] == pytest.approx(0.3)
+
+
+def test_dnl_inl_sign_follows_move():
+    thresholds = ideal_thresholds(LSB_NARROW)
+    thresholds[7] -= 0.3 * LSB_NARROW
+    dnl, inl, _, _ = dnl_inl(thresholds, LSB_NARROW)
+    assert dnl[6] == pytest.approx(-0.3)
+    assert dnl[7] == pytest.approx(0.3)
+    assert inl[7] == pytest.approx(-0.3)
+
+
+def test_inl_uses_end_point_line():
+    thresholds = ideal_thresholds(LSB_WIDE)
+    thresholds[14] += 0.28 * LSB_WIDE
+    dnl, inl, _, max_inl = dnl_inl(thresholds, LSB_WIDE)
+    assert dnl[13] == pytest.approx(0.28)
+    expected_inl = -0.02 * np.arange(15)
+    expected_inl[14] = 0.0
+    assert inl == pytest.approx(expected_inl, abs=1e-9)
+    assert max_inl == pytest.approx(0.26)
+    assert worst(inl)[0] == 13
+
+
+@pytest.mark.parametrize("moves", [((3, 0.2), (10, -0.35)), ((3, -0.35), (10, 0.2))])
+def test_dnl_worst_in_either_order(moves):
+    thresholds = ideal_thresholds(LSB_NARROW)
+    for index, move in moves:
+        thresholds[index] += move * LSB_NARROW
+    dnl, inl, max_dnl, max_inl = dnl_inl(thresholds, LSB_NARROW)
+    worst_index = moves[0][0] if moves[0][1] == -0.35 else moves[1][0]
+    assert max_dnl == pytest.approx(0.35)
+    assert max_inl == pytest.approx(0.35)
+    assert worst(inl) == (worst_index, pytest.approx(-0.35))
+
+
+def test_dnl_inl_input_checks():
+    thresholds = ideal_thresholds(LSB_NARROW)
+    with pytest.raises(MeasureError, match="15"):
+        dnl_inl(thresholds[:14], LSB_NARROW)
+    thresholds[5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        dnl_inl(thresholds, LSB_NARROW)
+
+    # A crossed pair still gives numbers, flagged as not monotonic
+    thresholds = ideal_thresholds(LSB_NARROW)
+    thresholds[[5, 6]] = thresholds[[6, 5]]
+    dnl, _, _, _ = dnl_inl(thresholds, LSB_NARROW)
+    assert dnl[5] == pytest.approx(-2.0)
+    assert not is_monotonic(thresholds)
+    assert is_monotonic(ideal_thresholds(LSB_NARROW))
+
+
+# Ladder settling
+
+@pytest.mark.parametrize("position", [(0, 0), (2, 9)])
+def test_settle_error_picks_worst_first_or_last(position):
+    rest = np.array([0.90, 1.20, 1.50])
+    samples = rest[:, np.newaxis] + np.full((3, 10), 0.01 * LSB_WIDE)
+    samples[1, 4] = rest[1] + 0.05 * LSB_WIDE
+    samples[position] = rest[position[0]] - 0.08 * LSB_WIDE
+    figure, tap, cycle = settle_error(samples, rest, LSB_WIDE)
+    assert figure == pytest.approx(0.08)
+    assert (tap, cycle) == position
+
+
+def test_settle_error_input_checks():
+    with pytest.raises(MeasureError):
+        settle_error(np.zeros((3, 10)), np.zeros(2), LSB_WIDE)
+    with pytest.raises(MeasureError, match="NaN"):
+        settle_error(np.full((2, 2), np.nan), np.zeros(2), LSB_WIDE)
+
+
+# Supply power
+
+def square_supply(periods=30):
+    """1.8 V and a square current, -1 mA then -3 mA, on an uneven time grid."""
+    rng = np.random.default_rng(7)
+    half = PERIOD / 2
+    edges = half * np.arange(2 * periods + 1)
+    time = [edges, edges + 1e-12, rng.uniform(0, edges[-1], 500)]
+    time = np.unique(np.concatenate(time))
+    time = time[time <= edges[-1]]
+    phase = np.floor((time - 0.5e-12) / half).astype(int) % 2
+    amps = np.where(phase == 0, -1e-3, -3e-3)
+    return time, np.full(time.size, 1.8), amps
+
+
+def test_average_power_of_square_current():
+    time, volts, amps = square_supply()
+    t0 = 5.3e-9
+    assert average_power(time, volts, amps, t0, t0 + 20 * PERIOD) == pytest.approx(3.6e-3, rel=1e-6)
+
+
+def test_average_power_sums_sources_with_sign():
+    time, volts, amps = square_supply()
+    reference = np.full(time.size, 0.9)
+    sunk = np.full(time.size, 100e-6)
+    total = average_power(time, [volts, reference], [amps, sunk], 8e-9, 8e-9 + 20 * PERIOD)
+    assert total == pytest.approx(3.6e-3 - 90e-6, rel=1e-6)
+    with pytest.raises(MeasureError, match="window"):
+        average_power(time, volts, amps, 0.0, 2e-6)
+
+
+# Input files
+
+def test_read_wrdata_pairs(tmp_path):
+    path = tmp_path / "wave.data"
+    write_wrdata(path, [0.0, 1e-9, 2e-9], [0.0, 0.9, 1.8], [1.8, 0.9, 0.0])
+    data = read_wrdata(path, ["a", "b"])
+    assert list(data["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(data["a"]) == [0.0, 0.9, 1.8]
+    assert list(data["b"]) == [1.8, 0.9, 0.0]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("", "no data"),
+    (" 0 1 0 2\n 1e-9 1 1e-9 abc\n", "non-numeric"),
+    (" 0 1 0 2\n 1e-9 1 1e-9\n", "expected 4 columns"),
+    (" 0 1 0 2\n 1e-9 nan 1e-9 2\n", "NaN"),
+    (" 0 1 0 2\n 2e-9 1 2e-9 2\n 1e-9 1 1e-9 2\n", "backwards"),
+    (" 0 1 0 2\n 1e-9 1 2e-9 2\n", "differs"),
+])
+def test_read_wrdata_refuses_bad_input(tmp_path, text, message):
+    path = tmp_path / "wave.data"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(path, ["a", "b"])
+
+
+def test_read_numbers_counts_and_comments(tmp_path):
+    path = tmp_path / "thresholds.txt"
+    path.write_text("# generated\n" + "\n".join(str(v) for v in ideal_thresholds(LSB_WIDE)) + "\n")
+    assert read_numbers(path, 15) == pytest.approx(ideal_thresholds(LSB_WIDE))
+    with pytest.raises(MeasureError, match="expected 14"):
+        read_numbers(path, 14)
+
+
+# Command line
+
+def test_cli_sine_end_to_end(tmp_path, capsys, sine_codes):
+    codes, edges, amplitude = sine_codes
+    time, bits = d_waveforms(codes, edges)
+    path = tmp_path / "sine.data"
+    write_wrdata(path, time, *bits)
+    codes_out = tmp_path / "codes.csv"
+    common = [str(path), "--fullscale", "0.6", "--amplitude", str(amplitude),
+              "--frequency", str(FREQUENCY), "--tstart", str(TSTART),
+              "--first-edge", str(FIRST_EDGE), "--samples", "100", "--vdd", str(VDD)]
+
+    assert main(["sine", *common, "--codes-out", str(codes_out)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["max_error_lsb"] == "0"
+    assert abs(int(figures["tau_ps"]) - 150) <= 10
+    rows = codes_out.read_text().splitlines()
+    assert rows[0].startswith("# generated by model/measure.py")
+    assert [int(row.split(",")[2]) for row in rows[2:]] == list(codes)
+
+    # Reading D at the rising edge instead of the falling one must show
+    assert main(["sine", *common, "--read-delay", "0"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(figures["max_error_lsb"]) >= 2
+
+
+def test_cli_fails_on_missing_file(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "model.measure", "dnl", str(tmp_path / "absent.txt"),
+         "--fullscale", "0.6"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert result.stdout == ""
