@@ -65,11 +65,11 @@ def kickback(folder, lsb, vdd):
 
 
 def power(folder, lsb, vdd):
-    data = measure.read_wrdata(folder / "power_supplies.txt", ["vdd", "i_vdd", "vref", "i_vref", "vbias", "i_bias"])
-    start = FIRST_EDGE
+    data = measure.read_wrdata(folder / "power_supplies.txt", ["vdd", "i_vdd", "vref", "i_vref"])
+    start = FIRST_EDGE + PERIOD
     stop = start + 20 * PERIOD
-    # Count the ladder and bias currents as drawn from VDD.
-    total = measure.average_power(data["time"], [data["vdd"]] * 3, [data["i_vdd"], data["i_vref"], data["i_bias"]], start, stop)
+    # Count the ladder current as drawn from VDD.
+    total = measure.average_power(data["time"], [data["vdd"]] * 2, [data["i_vdd"], data["i_vref"]], start, stop)
     core = measure.average_power(data["time"], data["vdd"], data["i_vdd"], start, stop)
     print(f"power_mw = {total * 1e3:.4f}")
     print(f"vdd_power_mw = {core * 1e3:.4f}")

@@ -2,6 +2,7 @@
 
 .subckt clock_tree CLK CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 VDD VSS
 * root inverter, drives four branch gates and the trunk wire
+* fan-out near 4 at each level, as the FO4 rows of inverter_delay
 xroot_n ROOT CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xroot_p ROOT CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * trunk wire, 150 um of metal 2 estimated

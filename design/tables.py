@@ -25,7 +25,7 @@ CORNERS = {
 }
 
 # The lvt pfet has no bin below L 0.35 um, so it starts there.
-LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.8, 1.0)
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.42, 0.5, 0.8, 1.0)
 DEVICES = {
     "nfet_01v8": ("n", LENGTHS),
     "pfet_01v8": ("p", LENGTHS),

@@ -352,3 +352,63 @@ def test_cli_fails_on_missing_file(tmp_path):
     assert result.returncode != 0
     assert "cannot read" in result.stderr
     assert result.stdout == ""
+
+
+# Latency rails
+
+def rails(q_step, qb_step, rise=100e-12):
+    """Q rising at q_step and QB falling at qb_step, straight ramps of the given length."""
+    time = np.linspace(0, 8e-9, 8001)
+    q = np.clip((time - q_step) / rise, 0, 1) * VDD
+    qb = VDD - np.clip((time - qb_step) / rise, 0, 1) * VDD
+    return time, q, qb
+
+
+def test_rail_delay_takes_the_later_rail():
+    from model.measure import rail_delay
+    time, q, qb = rails(1.3e-9, 1.5e-9)
+    delay, slew = rail_delay(time, q, qb, 1e-9, True, VDD, PERIOD)
+    assert delay == pytest.approx(0.55e-9, abs=2e-12)
+    assert slew == pytest.approx(60e-12, abs=2e-12)
+    time, q, qb = rails(1.5e-9, 1.3e-9)
+    delay, _ = rail_delay(time, q, qb, 1e-9, True, VDD, PERIOD)
+    assert delay == pytest.approx(0.55e-9, abs=2e-12)
+
+
+def test_rail_delay_refuses_a_wrong_decision():
+    from model.measure import rail_delay
+    time, q, qb = rails(1.3e-9, 1.5e-9)
+    assert rail_delay(time, q, qb, 1e-9, False, VDD, PERIOD) == (None, None)
+
+
+def test_rail_delay_counts_a_glitch():
+    from model.measure import rail_delay
+    time, q, qb = rails(1.3e-9, 1.5e-9)
+    glitch = (time > 2.0e-9) & (time < 2.2e-9)
+    qb[glitch] = VDD
+    delay, _ = rail_delay(time, q, qb, 1e-9, True, VDD, PERIOD)
+    assert delay > 1.1e-9
+
+
+def test_rail_delay_needs_the_whole_period():
+    from model.measure import rail_delay
+    time, q, qb = rails(1.3e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        rail_delay(time, q, qb, 5e-9, True, VDD, PERIOD)
+
+
+def test_crossing_direction():
+    from model.measure import crossing
+    time, q, qb = rails(1.3e-9, 1.5e-9)
+    assert crossing(time, q, VDD / 2, 0, True) == pytest.approx(1.35e-9, abs=1e-12)
+    assert crossing(time, q, VDD / 2, 0, False) is None
+    assert crossing(time, qb, VDD / 2, 0, False) == pytest.approx(1.55e-9, abs=1e-12)
+
+
+def test_figure_from_printed_text():
+    from model.measure import figure_from
+    text = "encoder_delay_ns = 0.4200\nworst path T8 -> D3\n"
+    assert figure_from(text, "encoder_delay_ns") == pytest.approx(0.42)
+    for broken in ("", "encoder_delay_ns = x\n", "encoder_delay_ns = 1\nencoder_delay_ns = 2\n", "encoder_delay_ns = nan\n"):
+        with pytest.raises(MeasureError):
+            figure_from(broken, "encoder_delay_ns")

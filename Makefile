@@ -1,0 +1,47 @@
+# Blotherm build, test and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/blotherm.toml
+
+.PHONY: all setup netlists encoder tables test signoff sine review clean
+
+all: netlists encoder
+
+# Python packages that the tests and plots import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
+
+netlists:
+	$(PYTHON) cells/blotherm_core.py
+	$(PYTHON) benches/make_probes.py
+
+encoder:
+	bash flow/build_encoder.sh
+
+tables:
+	$(PYTHON) design/tables.py
+
+# Unit tests, then the whole sign-off run and the pending list
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+signoff: all
+	signoff run $(CONFIG)
+
+# The 117.5 MHz sine at typical, both ranges, with its codes and plot
+sine: setup all
+	signoff sim $(CONFIG) sine --corner tt
+	$(PYTHON) benches/plot_sine.py build/signoff/blotherm.sim.sine/spec/sine doc/sine_tt.png
+
+# Design review runs, outside sign-off
+review: all
+	signoff sim $(CONFIG) mux_resistance --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) mux_resistance --corner ff_hot --at vdd=1.62
+	signoff sim $(CONFIG) preamp_ac --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) slice_headroom --corner tt,ss_cold --schematic
+
+clean:
+	rm -rf build

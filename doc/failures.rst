@@ -1,0 +1,32 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that was made.
+The runs are the design review benches of ``signoff/blotherm.toml`` (``make review``) on the schematic.
+
+Range mux above its on-resistance budget at ss_cold
+---------------------------------------------------
+
+With 10 um lvt gates (``nfet_01v8_lvt`` at L 0.5 um, ``pfet_01v8_lvt`` at L 0.35 um) the wide tap's
+transmission gate reached 1538 ohm near mid-range at ss_cold, against the 1.5 kohm budget from 0.9 to
+1.5 V. The on-resistance peaks where neither device is strongly on, and at -20 C and 1.62 V both
+thresholds are at their highest. Both devices were widened to 11 um, which gives at most 1396 ohm at
+ss_cold, 663 ohm at tt and 492 ohm at ff_hot (``mux_resistance``).
+
+Preamplifier gain below 4 at tt
+-------------------------------
+
+The first loads were 40 um of ``res_high_po`` at 1.41 um, estimated at 10.3 kohm. The kit's model gives
+325 ohm a square plus 278 ohm of ends at that width, so the loads were 9.5 kohm and the gain at
+comparator 1's threshold was 3.45 (``preamp_ac`` at tt). The loads were lengthened to 48 um (11.3 kohm),
+which gives a gain of 4.06 and a pole of 474 MHz at tt, and 392 MHz at ss_cold with the StrongARM in reset.
+
+Offset sigma at its ceiling
+---------------------------
+
+With 4 um StrongARM input devices the offset bench gave a sigma of 4.37 mV over 30 samples at tt, just under
+the 4.4 mV ceiling and well above the 3.0 mV budget. The same bench with the latch inputs doubled gave
+3.83 mV, which puts about 3.0 mV on the latch and 3.2 mV on the preamplifier, against 1.5 and 2.6 mV
+planned. The latch inputs were doubled to 8 um. That lowered the preamplifier pole to 433 MHz at tt and
+361 MHz at ss_cold, below its budget, so the input devices' junctions were given as two fingers on a shared
+drain (half the drain area on each output), which restores 531 and 449 MHz (``preamp_ac``).
