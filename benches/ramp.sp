@@ -1,6 +1,7 @@
 Blotherm ramp bench
 .include quantizer.spice
 .include encoder_cosim.spice
+.include encoder_load.spice
 
 * range and ramp, -9 to +9 LSB in 72 samples
 .param fullscale=1.2

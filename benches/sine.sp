@@ -1,6 +1,7 @@
 Blotherm sine bench
 .include quantizer.spice
 .include encoder_cosim.spice
+.include encoder_load.spice
 
 * -0.5 dBFS at 117.5 MHz, 100 samples
 .param fullscale=1.2

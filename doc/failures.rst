@@ -30,3 +30,12 @@ the 4.4 mV ceiling and well above the 3.0 mV budget. The same bench with the lat
 planned. The latch inputs were doubled to 8 um. That lowered the preamplifier pole to 433 MHz at tt and
 361 MHz at ss_cold, below its budget, so the input devices' junctions were given as two fingers on a shared
 drain (half the drain area on each output), which restores 531 and 449 MHz (``preamp_ac``).
+
+SR latch slowed by the encoder's pin load
+-----------------------------------------
+
+The synthesised encoder puts up to 24 fF of Liberty pin capacitance on one T or TB rail, against a few
+femtofarads assumed when the SR latch was sized with 1.5 um NAND devices. With that load the SR outputs
+settled 0.96 ns after the sampling edge at ss_cold, and the latency bench read 1.90 ns against the 2.0 ns
+limit. The NAND devices were widened to 3 um, which gives 0.79 ns and a latency of 1.68 ns at ss_cold on
+the 1.2 V range (``latency``).

@@ -5,11 +5,29 @@ yosys -import
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out_dir [file join $root build encoder]
 set lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set kit_spice [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set netlist [file join $out_dir encoder_synth.v]
 
 # Cells that must never appear: folded majority gates, cells with extra
 # power pins, clock and delay cells, and multi-output adders
 set never_use {*maj3* *lpflow* *probe* *clkbuf* *clkinv* *clkdly* *dlygate* *dlymetal* *_fa_* *_ha_* *conb*}
+
+# Keep out every cell that has no SPICE model in the kit
+proc read_text {path} {
+  set handle [open $path r]
+  set text [read $handle]
+  close $handle
+  return $text
+}
+set modelled [dict create]
+foreach {match name} [regexp -all -inline -line {^\.subckt\s+(\S+)} [read_text $kit_spice]] {
+  dict set modelled $name 1
+}
+foreach {match name} [regexp -all -inline {\ycell\s*\(\s*"?(\w+)"?\s*\)} [read_text $lib]] {
+  if {![dict exists $modelled $name]} {
+    lappend never_use $name
+  }
+}
 
 # Allow exactly one drive strength in one mapping run
 proc drive_only {size} {
@@ -53,6 +71,10 @@ opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 check -assert
+
+# Stop on any unmapped gate or majority cell
+select -assert-none t:$*
+select -assert-none t:*maj3*
 
 # Write the netlist and its statistics
 file mkdir $out_dir

@@ -35,6 +35,7 @@ module encoder_plane #(
   logic [16:0] hi;
   logic [17:0] lo;
 
+  // The level nets are kept so that synthesis can map one level at a time
   (* keep *) logic [15:0] term_n;
   (* keep *) logic [3:0]  group;
   (* keep *) logic [1:0]  half_n;
@@ -43,9 +44,9 @@ module encoder_plane #(
   assign hi = {1'b0, t, 1'b1};
   assign lo = {2'b11, tb, 1'b0};
 
-  // Products of the edges whose position K has this bit set.
-  // Each edge is maj(T) & maj(TB) one place higher, expanded with TB = ~T
-  // so that only the two products without a rail and its complement remain.
+  // Two products for each edge K that has this bit set.
+  // The edge is maj(T) at K and maj(TB) at K + 1. Expanded with TB = ~T,
+  // only the two products that hold no rail together with its complement remain.
   for (genvar i = 0; i < 8; i++) begin : edge_terms
     localparam int K = ((i >> BIT) << (BIT + 1)) | (1 << BIT) | (i & ((1 << BIT) - 1));
     assign term_n[2*i]     = ~(hi[K-1] & hi[K] & lo[K+1] & lo[K+2]);

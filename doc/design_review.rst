@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who saw only the specification and
+the plan. Their findings DR1 to DR8 were worked into the plan. A second reading of the plan against the
+specification gave the cases R1 and R2. The results below come from the schematic at the first cut,
+with the run that made each. No layout exists yet, so nothing here is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result so far
+   * - DR1
+     - Latency at ss_cold above 2.0 ns: a single-rail encoder, a slow SR latch and a four-stage clock tree
+       add up to 2.25 to 3.0 ns.
+     - high
+     - Both SR rails go to the encoder, maj3 is folded into at most four levels with no maj3 cells, the SR
+       latch is sized for both rails and the tree has two levels.
+     - The latency bench at every corner on slices 1, 8 and 15, plus OpenSTA of the synthesised encoder.
+       See the README for the figures.
+   * - DR2
+     - The range muxes turn off at the lower taps at ss_cold (49 kohm at 0.9 V with standard devices).
+     - high
+     - lvt transmission gates, 1.5 kohm budget from 0.9 to 1.5 V at every corner.
+     - ``mux_resistance``: at most 663 ohm at tt, 1396 ohm at ss_cold, 492 ohm at ff_hot and 728 ohm at
+       ff_hot with 1.62 V, after the gates were widened from 10 to 11 um (see the failure notes).
+       The sine at ss_cold with the references probed and a RANGE toggle count are not run yet.
+   * - DR3
+     - The preamplifier tail is in triode at the lowest tap at ss_cold with a 1.10 V common mode.
+     - medium
+     - Common mode 1.20 V, VREFB 0.90 V, VREFT 1.50 V.
+     - ``slice_headroom`` (comparator 1 at its threshold, 1.2 V range): the tail on the low side has
+       VDS 0.202 V against a VDSAT of 0.119 V at ss_cold (margin 83 mV, 46 uA), and 0.245 V against
+       0.135 V at tt. The tail on the high side has more than 0.5 V of margin.
+   * - DR4
+     - Gain 4 and a 600 MHz pole do not fit 40 uA tails with 8.5 um2 input devices.
+     - medium
+     - Gain at least 4 at tt, pole at least 450 MHz at tt and 380 MHz at ss_cold with the StrongARM
+       load, loads 1.41 um wide.
+     - ``preamp_ac`` with the StrongARM in reset, comparator 1 at its threshold: gain 4.06 and pole
+       531 MHz at tt, gain 4.76 and pole 449 MHz at ss_cold.
+   * - DR5
+     - The dynamic budget was mis-scaled (1 LSB is 179 ps of timing error on the 117.5 MHz sine).
+     - medium
+     - A budget per threshold, and the figure taken as the integer code error at one fitted sampling
+       delay.
+     - ``tests/test_measure.py`` holds a known attenuated and delayed sine, and cases with twice the
+       slope and the delay's sign swapped, which pass. The sine bench at ss_cold is in the README table.
+   * - DR6
+     - CI time above its limits (about 317 CPU minutes).
+     - medium
+     - A 10-cycle kickback deck, one linearity bench for thresholds and model, fault and build lines in
+       the budget.
+     - CPU time of each bench at one corner is in the table below.
+   * - DR7
+     - A tap moved in ``cells/blotherm.spice`` never reaches the thresholds of a one-slice deck.
+     - high
+     - The linearity bench puts the 15 slices on the full ladder and reads the tap map from
+       ``cells/blotherm.spice``.
+     - ``benches/thresholds.py`` builds its circuit from that file's slice lines. The planted tap fault
+       and the model are not built yet, and stand in ``signoff/pending``.
+   * - DR8
+     - Under d_cosim the encoder draws no supply current, so a power figure leaves it out.
+     - low
+     - The power deck uses the synthesised encoder as kit cells with 20 fF on each D.
+     - ``benches/power.sp`` does so. The run with and without the encoder is not made yet.
+   * - R1
+     - The latency bench adds the transistor delay to OpenSTA of the unrouted encoder, while the flow
+       times the routed encoder from a fixed arrival, so both rows can pass while the real path is over
+       2.0 ns.
+     - high
+     - The latency bench times the encoder at the same corner, driven by the SR latch's measured output
+       slew. Once the flow exists, it must time the routed netlist with its parasitics in this bench.
+     - The slew is passed today. The routed netlist is not built yet, so the case is still open and
+       listed in ``signoff/pending``.
+   * - R2
+     - No bench is tied to the extracted slice, and the only configuration is of kind models, so a
+       schematic latency can pass while the extracted slice misses.
+     - high
+     - A configuration of kind analog for the drawn slice (DRC, LVS, extraction), and the latency,
+       linearity, offset, kickback, agreement and whole-circuit benches loading the extracted slice of the
+       same run.
+     - Not built yet: the slice layout and its configuration are listed in ``signoff/pending``.
+
+CPU time of each bench
+----------------------
+
+Measured once on one core each, with ``signoff sim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU time

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Encoder delay from OpenSTA."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = {
+    "tt": "tt_025C_1v80",
+    "ss_cold": "ss_n40C_1v60",
+    "ff_hot": "ff_n40C_1v95",
+}
+NUMBER = r"\d+(?:\.\d+)?(?:[eE][+-]?\d+)?"
+LOAD_PF = 0.020
+LATE_DERATE = 1.05
+EARLY_DERATE = 0.95
+
+STA_SCRIPT = """\
+if {[catch {
+  read_liberty {%(liberty)s}
+  read_verilog {%(netlist)s}
+  link_design %(top)s
+  set_cmd_units -time ns -capacitance pF
+  set_load %(load)s [all_outputs]
+  set_input_transition %(slew)s [all_inputs]
+  set_timing_derate -late %(late)s
+  set_timing_derate -early %(early)s
+  foreach port [get_ports -quiet *] {
+    set name [get_full_name $port]
+    if {[get_property $port direction] == "input"} {
+      puts "@input_net $name"
+      report_net -digits 6 $name
+    }
+  }
+  foreach port [all_outputs] {
+    set name [get_full_name $port]
+    foreach edge {rise fall} {
+      puts "@path $name $edge"
+      report_checks -path_delay max -unconstrained -${edge}_to $port -digits 4 -fields {slew cap fanout}
+      puts "@end"
+    }
+  }
+} message]} {
+  puts "@error $message"
+  exit 1
+}
+exit 0
+"""
+
+
+class DelayError(Exception):
+    pass
+
+
+def run_sta(liberty, netlist, top, slew):
+    script = STA_SCRIPT % {
+        "liberty": liberty, "netlist": netlist, "top": top, "load": LOAD_PF,
+        "slew": slew, "late": LATE_DERATE, "early": EARLY_DERATE,
+    }
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
+        handle.write(script)
+        script_path = handle.name
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", script_path],
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise DelayError("sta (OpenSTA) is not on PATH")
+    finally:
+        os.unlink(script_path)
+    output = result.stdout + result.stderr
+    errors = [line for line in output.splitlines()
+              if line.startswith("@error") or re.match(r"\s*Error\b", line)]
+    if result.returncode != 0 or errors:
+        raise DelayError("sta failed: " + ("; ".join(errors) or f"exit code {result.returncode}"))
+    return result.stdout
+
+
+def parse_report(text):
+    """Split the sta output into input net capacitances and output arrivals."""
+    capacitance = {}
+    arrivals = {}
+    reports = {}
+    net = None
+    path = None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("@input_net "):
+            net = line.split(None, 1)[1]
+            continue
+        if line.startswith("@path "):
+            _, port, edge = line.split()
+            path, lines = (port, edge), []
+            continue
+        if line.startswith("@end"):
+            arrival = None
+            for entry in lines:
+                match = re.match(r"\s*(-?\d+\.\d+)\s+data arrival time", entry)
+                if match:
+                    arrival = float(match.group(1))
+            if arrival is None:
+                raise DelayError(f"no arrival time for {path[0]} {path[1]}")
+            arrivals[path] = arrival
+            reports[path] = "\n".join(lines).strip("\n")
+            path = None
+            continue
+        if path is not None:
+            lines.append(line)
+        elif net is not None:
+            match = re.match(rf"\s*Pin capacitance:\s*({NUMBER})(?:-({NUMBER}))?\s*$", line)
+            if match:
+                values = [float(value) for value in match.groups() if value is not None]
+                capacitance[net] = max(values)
+                net = None
+    return capacitance, arrivals, reports
+
+
+def measure(corner, netlist, slew, top="encoder"):
+    if corner not in CORNERS:
+        raise DelayError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    if slew <= 0:
+        raise DelayError("input slew must be positive")
+    if "PDK_ROOT" not in os.environ:
+        raise DelayError("PDK_ROOT is not set")
+    liberty = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                           f"sky130_fd_sc_hd__{CORNERS[corner]}.lib")
+    for path in (liberty, netlist):
+        if not os.path.isfile(path):
+            raise DelayError(f"{path} not found")
+    capacitance, arrivals, reports = parse_report(run_sta(liberty, os.path.abspath(netlist), top, slew))
+    if not arrivals:
+        raise DelayError("no output arrivals in the sta report")
+    if not capacitance:
+        raise DelayError("no input capacitance in the sta report")
+    return liberty, capacitance, arrivals, reports
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Worst input-to-output delay of the synthesised encoder.")
+    parser.add_argument("corner", help="tt, ss_cold or ff_hot")
+    parser.add_argument("--slew", type=float, default=0.10, help="input transition in ns (0.10)")
+    parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "encoder", "encoder_synth.v"))
+    parser.add_argument("--top", default="encoder")
+    args = parser.parse_args()
+
+    try:
+        liberty, capacitance, arrivals, reports = measure(args.corner, args.netlist, args.slew, args.top)
+    except DelayError as error:
+        sys.exit(f"encoder_delay: {error}")
+
+    print(f"encoder_delay: corner {args.corner}, {os.path.basename(liberty)}, input slew {args.slew:g} ns, "
+          f"load {LOAD_PF * 1000:.0f} fF, derate {LATE_DERATE}/{EARLY_DERATE}")
+    ports = sorted({port for port, _ in arrivals})
+    for port in ports:
+        rise = arrivals.get((port, "rise"))
+        fall = arrivals.get((port, "fall"))
+        print(f"encoder_delay: {port} rise {rise:.4f} ns, fall {fall:.4f} ns")
+    worst = max(arrivals, key=arrivals.get)
+    widest = max(capacitance, key=capacitance.get)
+    print(f"encoder_delay: worst path to {worst[0]} ({worst[1]})")
+    print(reports[worst])
+    print(f"encoder_delay_ns = {arrivals[worst]:.4f}")
+    print(f"encoder_input_cap_ff = {capacitance[widest] * 1000:.2f}")
+    print(f"encoder_input_cap_net = {widest}")
+
+
+if __name__ == "__main__":
+    main()
