@@ -30,9 +30,9 @@ rinp inp_source vinp 100
 vinn inn_source 0 sin({common} {-amplitude/2} {frequency})
 rinn inn_source vinn 100
 
-* quantizer and encoder
+* quantizer, and the encoder retimed on the falling edge
 xcore vdd 0 vinp vinn vreft vrefb ibias range clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 blotherm
-xencoder t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 d0 d1 d2 d3 encoder_cosim
+xencoder clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 d0 d1 d2 d3 encoder_cosim
 
 .control
 set num_threads=1

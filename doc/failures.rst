@@ -39,3 +39,16 @@ femtofarads assumed when the SR latch was sized with 1.5 um NAND devices. With t
 settled 0.96 ns after the sampling edge at ss_cold, and the latency bench read 1.90 ns against the 2.0 ns
 limit. The NAND devices were widened to 3 um, which gives 0.79 ns and a latency of 1.68 ns at ss_cold on
 the 1.2 V range (``latency``).
+
+Stale codes from the d_cosim encoder
+------------------------------------
+
+The first sine run on the 0.6 V range at tt read code 6 at sample 67, while every T and TB rail held a clean
+code 2 from 0.6 ns after the edge to the read 1.4 ns later. The same rails replayed from their waveforms into
+the encoder in a deck without transistors gave code 2, so the lost update came from d_cosim and not from the
+encoder. ngspice's d_cosim can run several queued input times in one call, and each run that changes an
+output rewrites the change flags of every output, so a bit that moved in an earlier run of the same call is
+never posted. Building one single-bit model per output failed too, because the four Verilator libraries
+share their symbol names once loaded. The d_cosim wrapper (``rtl/encoder_cosim.sv``) now retimes D on the
+falling edge of CLK, as the feedback DAC does, so the outputs move only at that edge and the benches read D
+1 ns after it. The encoder itself is unchanged.

@@ -164,7 +164,7 @@ def main():
     print(reports[worst])
     print(f"encoder_delay_ns = {arrivals[worst]:.4f}")
     print(f"encoder_input_cap_ff = {capacitance[widest] * 1000:.2f}")
-    print(f"encoder_input_cap_net = {widest}")
+    print(f"encoder_delay: largest input load on {widest}")
 
 
 if __name__ == "__main__":

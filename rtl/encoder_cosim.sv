@@ -1,15 +1,22 @@
 // Encoder wrapper for d_cosim
 
 module encoder_cosim (
-  input  logic [29:0] tin,
+  input  logic [30:0] tin,
   output logic [3:0]  d
 );
+
+  logic [3:0] code;
 
   // Keep one vector a direction because vlnggen reorders ports
   encoder core (
     .t  (tin[14:0]),
     .tb (tin[29:15]),
-    .d  (d)
+    .d  (code)
   );
+
+  // Retime D on the falling edge of CLK (tin[30]), as the feedback DAC does.
+  // Outputs that move only on this edge also avoid a d_cosim fault, which drops
+  // an output's change when another output changes later in the same step.
+  always_ff @(negedge tin[30]) d <= code;
 
 endmodule

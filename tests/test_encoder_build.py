@@ -319,7 +319,7 @@ def test_delay_known_netlist(tmp_path, order):
     assert float(values["encoder_delay_ns"]) > 1.2 * BUF_RISE_NS
     assert f"worst path to d[{long - 1}] (rise)" in result.stdout
     assert float(values["encoder_input_cap_ff"]) == pytest.approx(3 * BUF_PIN_FF, rel=0.005)
-    assert values["encoder_input_cap_net"] == f"t[{long}]"
+    assert f"encoder_delay: largest input load on t[{long}]" in result.stdout
 
 
 def test_delay_corners_order():

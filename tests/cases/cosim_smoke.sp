@@ -34,19 +34,22 @@ X13 t13 tb13 comparator_rails s0=0 s1=0 s2=0 s3=1 s4=0 s5=0
 X14 t14 tb14 comparator_rails s0=0 s1=0 s2=0 s3=1 s4=0 s5=0
 X15 t15 tb15 comparator_rails s0=0 s1=0 s2=0 s3=1 s4=0 s5=0
 
+* Clock, falling 2 ns before each code changes, so D takes the code of its window
+Vclk clk 0 PULSE(0 {vdd} 3n 50p 50p 5n 10n)
+
 * Bridges and the encoder.
 * d_cosim takes the bits of a vector MSB first, so the list runs from
-* tin[29] (tb15) down to tin[0] (t1), and from d[3] down to d[0].
+* tin[30] (clk) down to tin[0] (t1), and from d[3] down to d[0].
 .model rail_bit adc_bridge in_low={vdd/2 - 0.05} in_high={vdd/2 + 0.05} rise_delay=10p fall_delay=10p
 .model code_level dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 .model encoder_model d_cosim simulation="$ROOT/build/encoder/encoder_cosim.so" delay=10p
 
 Abits [t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15]
++ tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk]
 + [t1_d t2_d t3_d t4_d t5_d t6_d t7_d t8_d t9_d t10_d t11_d t12_d t13_d t14_d t15_d
-+ tb1_d tb2_d tb3_d tb4_d tb5_d tb6_d tb7_d tb8_d tb9_d tb10_d tb11_d tb12_d tb13_d tb14_d tb15_d]
++ tb1_d tb2_d tb3_d tb4_d tb5_d tb6_d tb7_d tb8_d tb9_d tb10_d tb11_d tb12_d tb13_d tb14_d tb15_d clk_d]
 + rail_bit
-Aenc [tb15_d tb14_d tb13_d tb12_d tb11_d tb10_d tb9_d tb8_d tb7_d tb6_d tb5_d tb4_d tb3_d tb2_d tb1_d
+Aenc [clk_d tb15_d tb14_d tb13_d tb12_d tb11_d tb10_d tb9_d tb8_d tb7_d tb6_d tb5_d tb4_d tb3_d tb2_d tb1_d
 + t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
 + [d3_d d2_d d1_d d0_d] encoder_model
 Alevels [d0_d d1_d d2_d d3_d] [d0 d1 d2 d3] code_level
