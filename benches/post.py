@@ -100,7 +100,9 @@ def latency(folder, lsb, vdd):
     print(f"wrong_decisions = {wrong}")
 
     # Add the encoder from OpenSTA at this corner, driven by the measured SR slew.
-    done = subprocess.run([sys.executable, str(ROOT / "flow/encoder_delay.py"), corner, "--slew", f"{worst_slew * 1e9:.4f}"],
+    # With no decision right there is no slew, so the encoder is timed with 100 ps.
+    slew = worst_slew if worst_slew > 0 else 100e-12
+    done = subprocess.run([sys.executable, str(ROOT / "flow/encoder_delay.py"), corner, "--slew", f"{slew * 1e9:.4f}"],
                           capture_output=True, text=True)
     print(done.stdout, end="")
     if done.returncode:

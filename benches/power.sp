@@ -40,7 +40,7 @@ cd3 d3 0 20f
 .control
 set num_threads=1
 save v(vdd) i(vdd) i(vreft)
-tran 10p 91n
+tran 10p 96n
 wrdata power_supplies.txt v(vdd) i(vdd) v(vdd) i(vreft)
 .endc
 .end

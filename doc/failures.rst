@@ -52,3 +52,29 @@ never posted. Building one single-bit model per output failed too, because the f
 share their symbol names once loaded. The d_cosim wrapper (``rtl/encoder_cosim.sv``) now retimes D on the
 falling edge of CLK, as the feedback DAC does, so the outputs move only at that edge and the benches read D
 1 ns after it. The encoder itself is unchanged.
+
+Latch memory at ff_hot
+----------------------
+
+The first whole sign-off run found every latency decision at ff_hot stuck at the previous cycle's value,
+although the preamplifier outputs moved the right way by 28 mV. The StrongARM outputs ON and OP drove the
+top device of the SR latch's NAND stacks. On the side that holds the latch that device is fully inverted,
+while on the other side its source floats up and it is nearly off, so the node that must fall to change the
+state carried about 3 fF more. The latch then kept its last decision, and at ff_hot this memory exceeded the
+8 mV overdrive. ON and OP now drive the bottom device of each stack, where both see the same load in either
+state. The latency bench then gave 0.73 ns at ff_hot, 0.98 ns at tt and 1.70 ns at ss_cold. The crossed
+order is kept as the planted fault ``tests/faults/crossed_sr_inputs.patch``.
+
+Ladder taps unsettled before the next edge
+------------------------------------------
+
+The kickback bench drives the input with full-swing steps of 100 ps at every falling edge, so every
+comparator flips each cycle. At ss_cold on the 0.6 V range the reference at comparator 8's preamplifier was
+still 4.5 mV (0.12 LSB) from rest before the next edge, against 0.1 LSB. A full-scale sine at half the sample
+rate, peaking on the sampling edges, gave 0.17 LSB. Most of the disturbance is the input's swing, which
+reaches the reference gates through the preamplifier tails, and the shared ladder spreads it with a time
+constant near 1.3 ns at ss_cold. Each slice now holds its two references on about 0.8 pF of nfet gate
+capacitance behind the range mux. The step bench then gives at most 0.082 LSB (ss_cold, 0.6 V range) and the
+half-rate sine 0.083 LSB. The added capacitance slows a RANGE change, whose time constant is estimated at
+2.4 ns at ss_cold (1.4 kohm of mux and about 1.6 kohm of ladder on 0.8 pF). That is within the 10 cycles
+allowed, but no RANGE toggle bench has been run yet.
