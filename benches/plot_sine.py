@@ -27,7 +27,7 @@ def main():
     figure, axes = plt.subplots(len(folders), 1, figsize=(7, 2.4 * len(folders)), sharex=True)
     for axis, folder in zip(list(getattr(axes, "flat", [axes])), folders):
         edges, codes, ideal = read(folder / "sine_codes.csv")
-        axis.step(edges, ideal, where="mid", color="0.6", label="ideal at the fitted delay")
+        axis.plot(edges, ideal, "s", markersize=6, markerfacecolor="none", color="0.6", label="ideal at the fitted delay")
         axis.plot(edges, codes, "o", markersize=3, label="code from D")
         axis.set_ylabel("code")
         axis.set_ylim(-0.5, 15.5)

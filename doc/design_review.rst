@@ -29,7 +29,8 @@ with the run that made each. No layout exists yet, so nothing here is extracted.
      - lvt transmission gates, 1.5 kohm budget from 0.9 to 1.5 V at every corner.
      - ``mux_resistance``: at most 663 ohm at tt, 1396 ohm at ss_cold, 492 ohm at ff_hot and 728 ohm at
        ff_hot with 1.62 V, after the gates were widened from 10 to 11 um (see the failure notes).
-       The sine at ss_cold with the references probed and a RANGE toggle count are not run yet.
+       The sine at ss_cold passes (README table). The references were not probed in it, and the RANGE
+       toggle count is not run yet.
    * - DR3
      - The preamplifier tail is in triode at the lowest tap at ss_cold with a 1.10 V common mode.
      - medium
