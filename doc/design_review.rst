@@ -21,8 +21,10 @@ with the run that made each. No layout exists yet, so nothing here is extracted.
      - high
      - Both SR rails go to the encoder, maj3 is folded into at most four levels with no maj3 cells, the SR
        latch is sized for both rails and the tree has two levels.
-     - The latency bench at every corner on slices 1, 8 and 15, plus OpenSTA of the synthesised encoder.
-       See the README for the figures.
+     - The latency bench at every corner on slices 1, 8 and 15, plus OpenSTA of the synthesised encoder
+       (sign-off run of commit 793fafb): 1.706 ns at ss_cold, 0.98 ns at tt and 0.73 ns at ff_hot. The
+       encoder takes 0.89 ns at ss_n40C_1v60 and 0.45 ns at tt_025C_1v80, just over its 0.42 ns share at tt.
+       The SR latch needed 3 um NAND devices for the encoder's 24 fF pins (see the failure notes).
    * - DR2
      - The range muxes turn off at the lower taps at ss_cold (49 kohm at 0.9 V with standard devices).
      - high
@@ -51,7 +53,8 @@ with the run that made each. No layout exists yet, so nothing here is extracted.
      - A budget per threshold, and the figure taken as the integer code error at one fitted sampling
        delay.
      - ``tests/test_measure.py`` holds a known attenuated and delayed sine, and cases with twice the
-       slope and the delay's sign swapped, which pass. The sine bench at ss_cold is in the README table.
+       slope and the delay's sign swapped, which pass. The sine bench gives at most 1 LSB at ss_cold on
+       both ranges (sign-off run of commit 793fafb).
    * - DR6
      - CI time above its limits (about 317 CPU minutes).
      - medium
@@ -69,7 +72,8 @@ with the run that made each. No layout exists yet, so nothing here is extracted.
      - Under d_cosim the encoder draws no supply current, so a power figure leaves it out.
      - low
      - The power deck uses the synthesised encoder as kit cells with 20 fF on each D.
-     - ``benches/power.sp`` does so. The run with and without the encoder is not made yet.
+     - ``benches/power.sp`` does so, and gives 4.21 mW at tt (sign-off run of commit 793fafb). The run
+       with and without the encoder is not made yet.
    * - R1
      - The latency bench adds the transistor delay to OpenSTA of the unrouted encoder, while the flow
        times the routed encoder from a fixed arrival, so both rows can pass while the real path is over
@@ -91,11 +95,42 @@ with the run that made each. No layout exists yet, so nothing here is extracted.
 CPU time of each bench
 ----------------------
 
-Measured once on one core each, with ``signoff sim`` at the corner named.
+Taken from the sign-off run of commit 793fafb with ``signoff run -j 8`` on 8 cores. Each ngspice run uses one
+thread, so the time from a run's first to its last file is used as its CPU time. The whole run took 11.0
+minutes and 71.4 CPU minutes, and the planted fault took 80 s of it.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - CPU time
+     - Runs in sign-off
+     - Minutes a run at tt
+     - CPU minutes in all
+   * - sine
+     - 6
+     - 4.3 (1.2 V range)
+     - 23.2
+   * - ramp
+     - 6
+     - 2.7 (1.2 V range)
+     - 15.1
+   * - latency
+     - 6
+     - 1.3 (1.2 V range)
+     - 8.1
+   * - kickback
+     - 6
+     - 0.9 (1.2 V range)
+     - 5.2
+   * - power
+     - 1
+     - 2.6
+     - 2.5
+   * - linearity
+     - 16
+     - 0.6 (sample 1)
+     - 8.7
+   * - offset
+     - 30
+     - 0.06 (sample 1)
+     - 1.7

@@ -35,7 +35,48 @@ T, TB -> encoder (maj3, thermometer to binary) -> D[3:0] -> feedback DAC
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run, `signoff run signoff/blotherm.toml` on commit 793fafb, and from the
+schematic: no block is drawn yet, so nothing is extracted. The sign-off verdict of that run was SIGNOFF OPEN,
+because the rows in `signoff/pending` are not built yet. The schematic is simulated with junction areas and
+estimated wire loads, and the encoder runs in ngspice through d_cosim with Verilator.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Latency at 8 mV overdrive (SR latch plus encoder in OpenSTA) | at most 2.0 ns | 1.706 ns (0.98 at tt, 0.73 at ff_hot) | ss_cold, 0.6 V range | schematic |
+| Code error, -0.5 dBFS 117.5 MHz sine, 100 samples | at most 1 LSB | 1 LSB | every corner, both ranges | schematic |
+| Code error, slow ramp of 72 samples | at most 1 LSB | 0 LSB | every corner, both ranges | schematic |
+| DNL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.388 LSB | tt | schematic |
+| INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.293 LSB | tt | schematic |
+| Offset sigma of one slice, 30 mismatch samples | at most 4.4 mV | 3.30 mV | tt | schematic |
+| Ladder taps from rest before the next edge | at most 0.1 LSB | 0.082 LSB | ss_cold, 0.6 V range | schematic |
+| Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.21 mW | tt | schematic, encoder as kit cells |
+| DNL stretch goal | at most 0.25 LSB | 0.388 LSB, missed | tt | schematic |
+| SNDR, model agreement, encoder bench and reset, flow | see the specification | not built yet | | listed in `signoff/pending` |
+
+The latency row adds the encoder's OpenSTA delay at the same corner (0.45 ns at tt_025C_1v80, 0.89 ns at
+ss_n40C_1v60 and 0.29 ns at ff_n40C_1v95 with 5% derate into 20 fF), driven by the SR latch's measured output
+slew, to the transistor delay from the clock pin to both SR rails. The encoder is not routed yet, so its
+wires are not in that figure.
+
+![Codes of the 117.5 MHz sine at tt](doc/sine_tt.png)
+
+The plot shows the codes of that run's sine bench at tt on both ranges against the ideal code at the fitted
+sampling delay (schematic).
+
+## Open items
+
+`signoff/pending` lists every row, block and planted fault of the specification that is not built or not met
+yet, with its reason, and `make test` prints it. Not built yet: the Python model and SNDR, the agreement
+bench, the encoder's self-checking testbench, reset test and OpenROAD flow, the drawn and extracted slice,
+the RANGE toggle bench, and three of the four planted faults. The one planted fault so far crosses the inputs
+of the SR latch's NAND stacks (`tests/faults/crossed_sr_inputs.patch`), and the latency bench catches it.
+
+## Known simulator limitation
+
+ngspice's d_cosim can drop an output's change when several queued input times are run in one call and
+another output changes later in the same call. The d_cosim wrapper therefore retimes D on the falling edge of
+CLK, as the feedback DAC does, and the sine and ramp benches read D 1 ns after that edge. The encoder's own
+timing is taken from OpenSTA in the latency bench, not from d_cosim.
 
 ## Getting started
 
