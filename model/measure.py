@@ -20,6 +20,14 @@ class MeasureError(ValueError):
 
 # Input files
 
+def _read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.readlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+
+
 def read_wrdata(path, names):
     """Read an ngspice wrdata file of time and value column pairs, one pair per name."""
     names = list(names)
@@ -29,11 +37,7 @@ def read_wrdata(path, names):
         raise MeasureError(f"vector names must be unique and not 'time': {names}")
     columns = 2 * len(names)
 
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+    lines = _read_lines(path)
 
     # Parse rows strictly
     rows = []
@@ -75,11 +79,7 @@ def read_wrdata(path, names):
 
 def read_numbers(path, count=None):
     """Read whitespace-separated numbers, with '#' starting a comment."""
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+    lines = _read_lines(path)
 
     values = []
     for number, line in enumerate(lines, start=1):
