@@ -5,13 +5,14 @@ CONFIG := signoff/blotherm.toml
 
 .PHONY: all setup netlists encoder tables test signoff sine review clean
 
-all: netlists encoder
+all: netlists
 
 # Python packages that the tests and plots import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
-netlists:
+# The probe files take the encoder's pin load from its timing report
+netlists: encoder
 	$(PYTHON) cells/blotherm_core.py
 	$(PYTHON) benches/make_probes.py
 
