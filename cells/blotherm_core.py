@@ -26,8 +26,8 @@ def core():
     lines += ["* bias master, 10 uA in, 40 uA per tail, a quarter of the tail device (nfet_01v8/tt/L0.5)",
               "xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "rbias_wire IBIAS NBIAS sky130_fd_pr__res_generic_m1 w=0.14 l=20",
-              "* decouples the tails' kick, about 0.8 pF",
-              "xbias_decap VSS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+              "* decouples the tails' kick, 0.81 pF of MIM, since a gate at NBIAS is barely inverted",
+              "xbias_decap NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
               "cbias_wire NBIAS VSS 60f", ""]
 
     lines += ["* range select inverter, sized to switch 64 gates within a few cycles, scaled from inverter_delay",

@@ -5,11 +5,12 @@
 xmux_p REFP_WIDE REFP_NARROW REFP RANGE RANGE_B VDD VSS range_mux
 xmux_n REFN_WIDE REFN_NARROW REFN RANGE RANGE_B VDD VSS range_mux
 
-* reference decoupling, about 0.8 pF a side
-* The input's swing reaches the reference gates through the preamp's tails. These gate capacitors
-* hold each reference, so the shared ladder need not settle that charge within the period.
-xdecouple_p VSS REFP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdecouple_n VSS REFN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* reference decoupling, 0.81 pF a side at 2 fF/um2
+* The input's swing reaches the reference gates through the preamp's tails. These capacitors hold
+* each reference, so the shared ladder need not settle that charge within the period. MIM plates
+* have no channel in series, which a 10 um gate had (about 1 kohm at the lowest taps at ss_cold).
+xdecouple_p REFP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xdecouple_n REFN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * comparator
 xpre VINP VINN REFP REFN OUTP OUTN NBIAS VDD VSS preamp
