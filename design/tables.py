@@ -54,7 +54,7 @@ RES_LENGTHS = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
 RES_VOLTAGE = 0.1
 
 INDEX_LENGTHS = {"nfet_01v8": (0.15, 0.5, 1.0), "pfet_01v8": (0.15, 0.5, 1.0),
-                 "nfet_01v8_lvt": (0.5,), "pfet_01v8_lvt": (0.35,)}
+                 "nfet_01v8_lvt": (0.15, 0.5), "pfet_01v8_lvt": (0.35,)}
 INDEX_GM_ID = (10, 15, 20)
 MAX_PROCESSES = 2
 

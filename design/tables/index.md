@@ -26,6 +26,9 @@ Cite an entry by its id, for example `gm/ID 15 at L 0.15, tables nfet_01v8/tt`. 
 | `pfet_01v8/tt/L1/gm_id=10` | 1.172 | 1.15 | 0.35 | 0.0436 |
 | `pfet_01v8/tt/L1/gm_id=15` | 1.056 | 0.269 | 0.14 | 0.0412 |
 | `pfet_01v8/tt/L1/gm_id=20` | 0.798 | 0.00301 | 0.00345 | 0.0471 |
+| `nfet_01v8_lvt/tt/L0.15/gm_id=10` | 0.759 | 29.8 | 38.8 | 0.663 |
+| `nfet_01v8_lvt/tt/L0.15/gm_id=15` | 0.683 | 11.6 | 23.3 | 0.915 |
+| `nfet_01v8_lvt/tt/L0.15/gm_id=20` | 0.605 | 2.95 | 8.21 | 1.18 |
 | `nfet_01v8_lvt/tt/L0.5/gm_id=10` | 0.692 | 9.34 | 4.78 | 0.154 |
 | `nfet_01v8_lvt/tt/L0.5/gm_id=15` | 0.608 | 3.34 | 2.69 | 0.189 |
 | `nfet_01v8_lvt/tt/L0.5/gm_id=20` | 0.535 | 0.93 | 1.07 | 0.252 |
@@ -55,6 +58,9 @@ Cite an entry by its id, for example `gm/ID 15 at L 0.15, tables nfet_01v8/tt`. 
 | `pfet_01v8/ss_cold/L1/gm_id=10` | 1.272 | 1.45 | 0.423 | 0.0435 |
 | `pfet_01v8/ss_cold/L1/gm_id=15` | 1.180 | 0.469 | 0.224 | 0.0409 |
 | `pfet_01v8/ss_cold/L1/gm_id=20` | not reached | | | |
+| `nfet_01v8_lvt/ss_cold/L0.15/gm_id=10` | 0.830 | 32.8 | 42.6 | 0.571 |
+| `nfet_01v8_lvt/ss_cold/L0.15/gm_id=15` | 0.763 | 14.5 | 28.9 | 0.794 |
+| `nfet_01v8_lvt/ss_cold/L0.15/gm_id=20` | 0.710 | 5.74 | 15.6 | 1.03 |
 | `nfet_01v8_lvt/ss_cold/L0.5/gm_id=10` | 0.751 | 11.3 | 5.7 | 0.155 |
 | `nfet_01v8_lvt/ss_cold/L0.5/gm_id=15` | 0.673 | 4.35 | 3.42 | 0.191 |
 | `nfet_01v8_lvt/ss_cold/L0.5/gm_id=20` | 0.613 | 1.56 | 1.71 | 0.247 |
@@ -84,6 +90,9 @@ Cite an entry by its id, for example `gm/ID 15 at L 0.15, tables nfet_01v8/tt`. 
 | `pfet_01v8/ff_hot/L1/gm_id=10` | 1.047 | 0.853 | 0.275 | 0.0436 |
 | `pfet_01v8/ff_hot/L1/gm_id=15` | 0.869 | 0.0881 | 0.0536 | 0.0423 |
 | `pfet_01v8/ff_hot/L1/gm_id=20` | 0.653 | 0.00226 | 0.00264 | 0.0457 |
+| `nfet_01v8_lvt/ff_hot/L0.15/gm_id=10` | 0.682 | 26.1 | 34 | 0.78 |
+| `nfet_01v8_lvt/ff_hot/L0.15/gm_id=15` | 0.585 | 7.8 | 15.8 | 1.07 |
+| `nfet_01v8_lvt/ff_hot/L0.15/gm_id=20` | 0.329 | 0.0732 | 0.23 | 1.36 |
 | `nfet_01v8_lvt/ff_hot/L0.5/gm_id=10` | 0.629 | 7.68 | 4 | 0.153 |
 | `nfet_01v8_lvt/ff_hot/L0.5/gm_id=15` | 0.532 | 2.34 | 1.94 | 0.19 |
 | `nfet_01v8_lvt/ff_hot/L0.5/gm_id=20` | 0.401 | 0.222 | 0.28 | 0.283 |
