@@ -2,7 +2,6 @@
 """Figures from the deck benches' waveforms."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -76,47 +75,12 @@ def power(folder, lsb, vdd):
     print(f"vdd_power_mw = {core * 1e3:.4f}")
 
 
-def latency(folder, lsb, vdd):
-    corner = setting("corner")
-    slices = (1, 8, 15)
-    names = ["clk"] + [f"{rail}{k}" for k in slices for rail in ("t", "tb")]
-    data = measure.read_wrdata(folder / "latency_rails.txt", names)
-    edges = measure.edge_times(FIRST_EDGE, PERIOD, 18)
-    worst_delay, worst_slew, wrong = 0.0, 0.0, 0
-    for index, k in enumerate(slices):
-        # The first cycle of each slice follows a large input step and is not counted.
-        for cycle in range(1, 6):
-            edge_index = 6 * index + cycle
-            expected = cycle % 2 == 0
-            clock = measure.crossing(data["time"], data["clk"], vdd / 2, edges[edge_index] - 0.5e-9, True)
-            if clock is None:
-                raise SystemExit(f"no clock edge near {edges[edge_index] * 1e9:.1f} ns")
-            delay, slew = measure.rail_delay(data["time"], data[f"t{k}"], data[f"tb{k}"], clock, expected, vdd, PERIOD)
-            wrong += delay is None
-            delay = PERIOD if delay is None else delay
-            worst_delay, worst_slew = max(worst_delay, delay), max(worst_slew, slew or 0.0)
-    print(f"sr_delay_ns = {worst_delay * 1e9:.4f}")
-    print(f"sr_slew_ns = {worst_slew * 1e9:.4f}")
-    print(f"wrong_decisions = {wrong}")
-
-    # Add the encoder from OpenSTA at this corner, driven by the measured SR slew.
-    # With no decision right there is no slew, so the encoder is timed with 100 ps.
-    slew = worst_slew if worst_slew > 0 else 100e-12
-    done = subprocess.run([sys.executable, str(ROOT / "flow/encoder_delay.py"), corner, "--slew", f"{slew * 1e9:.4f}"],
-                          capture_output=True, text=True)
-    print(done.stdout, end="")
-    if done.returncode:
-        raise SystemExit(f"encoder timing failed: {done.stderr.strip()}")
-    encoder = measure.figure_from(done.stdout, "encoder_delay_ns")
-    print(f"latency_ns = {worst_delay * 1e9 + encoder:.4f}")
-
-
 def main():
     bench = sys.argv[1]
     folder = Path(setting("dir"))
     lsb = measure.lsb_of(float(setting("fullscale")))
     vdd = float(setting("vdd"))
-    {"ramp": ramp, "sine": sine, "kickback": kickback, "power": power, "latency": latency}[bench](folder, lsb, vdd)
+    {"ramp": ramp, "sine": sine, "kickback": kickback, "power": power}[bench](folder, lsb, vdd)
 
 
 if __name__ == "__main__":

@@ -11,47 +11,62 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.make_probes import encoder_input  # noqa: E402
 from model import measure  # noqa: E402
 
 COMMON_MODE = 1.20
 STEPS = 12
+WINDOW = 0.6
+OFFSET_SLICE = 8
+
+# Input corners of each search step: preset below, test, preset above, test
+PRESET_TIMES = ("0", "2.5n", "2.6n", "6.5n", "6.6n", "10.5n", "10.6n", "20n")
 
 
-def split_core(text, slices):
-    """The core subcircuit with its own differential input on each comparator.
+def split_core(text, slices, keep_others=False):
+    """The core subcircuit with its own differential input on each searched comparator.
 
-    Slices left out keep their ladder segments, so the ladder stays whole.
+    The other slices stay on the shared input where keep_others is set. Otherwise they are
+    left out and keep only their ladder segments, so the ladder stays whole.
     """
     body = re.search(r"(?ms)^\.subckt blotherm (.*?)$(.*?)^\.ends", text)
     if not body:
         raise SystemExit("cells/blotherm.spice holds no subcircuit blotherm")
     ports, lines = body[1].split(), body[2].split("\n")
-    left_out = [k for k in range(1, 16) if k not in slices]
+    left_out = [] if keep_others else [k for k in range(1, 16) if k not in slices]
     kept = []
     for line in lines:
         match = re.match(r"(?i)x(slice(\d+)) (VINP) (VINN) (.*) slice$", line)
         if match and int(match[2]) in slices:
             index = int(match[2])
             line = f"x{match[1]} VINP{index} VINN{index} {match[5]} slice"
-        elif match:
+        elif match and left_out:
             nodes = match[5].split()
             line = f"xladder{match[2]} {nodes[4]} {nodes[5]} {nodes[6]} VSS ladder_segment"
-        elif re.match(rf"(?i)[rc]\w*?({'|'.join(map(str, left_out))})_wire ", line) and left_out:
+        elif (wire := re.match(r"(?i)[rc]\w*?[a-z](\d+)_wire ", line)) and int(wire[1]) in left_out:
             continue
         kept.append(line)
-    ports = [port for port in ports if not re.fullmatch(rf"TB?({'|'.join(map(str, left_out))})", port)] if left_out else ports
+    if left_out:
+        ports = [port for port in ports if not ((rail := re.fullmatch(r"TB?(\d+)", port)) and int(rail[1]) in left_out)]
     ports += [f"{side}{k}" for k in slices for side in ("VINP", "VINN")]
     return f".subckt blotherm_split {' '.join(ports)}\n" + "\n".join(kept) + "\n.ends blotherm_split\n", ports
 
 
-def deck(header, netlist, core, ports, slices, lsb, vdd):
+def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
+    """The split core with its supplies, references, clock, encoder load and one input source a searched slice.
+
+    The shared input, which the other slices see, sits at a differential level of unused.
+    Returns the deck lines and whether the slice schematic had to be included.
+    """
+    text = Path(netlist).read_text()
     nodes = {port: port.lower() for port in ports}
     nodes.update({"VDD": "vdd", "VSS": "0", "VINP": "vin_unused_p", "VINN": "vin_unused_n"})
-    lines = [
-        "* comparator threshold search",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/cells/slice.spice"',
+    lines = [f'.include "{netlist}"']
+
+    # Take the slice and the ladder segment from the netlist where they are listed cells
+    missing = [cell for cell in ("slice", "ladder_segment") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
+    lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
+    lines += [
         core,
         "* supplies and references through their source impedances",
         f"vdd vdd 0 {vdd}",
@@ -59,77 +74,156 @@ def deck(header, netlist, core, ports, slices, lsb, vdd):
         "vrefb refb_source 0 0.90", "rrefb refb_source vrefb 10",
         "ibias vdd ibias 10u", "rbias_source vdd ibias 10meg",
         f"vrange range 0 {vdd if lsb < 0.05 else 0}",
-        "* one rising edge at 0.5 ns, decided by 2.5 ns",
-        f"vclk clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 3n 10n)", "rclk clk_source clk 50",
-        f"vin_unused_p vin_unused_p 0 {COMMON_MODE}", f"vin_unused_n vin_unused_n 0 {COMMON_MODE}",
+        "* clock from 0.5 ns, 50 ps edges through 50 ohm",
+        f"vclk clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)", "rclk clk_source clk 50",
+        f"vin_unused_p vin_unused_p 0 {COMMON_MODE + unused / 2}", f"vin_unused_n vin_unused_n 0 {COMMON_MODE - unused / 2}",
     ]
     for k in slices:
-        lines += [f"vp{k} vp_source{k} 0 {COMMON_MODE}", f"rp{k} vp_source{k} vinp{k} 100",
-                  f"vn{k} vn_source{k} 0 {COMMON_MODE}", f"rn{k} vn_source{k} vinn{k} 100"]
+        lines += [f"vp{k} vp_source{k} 0 pwl(0 {COMMON_MODE} 1n {COMMON_MODE})", f"rp{k} vp_source{k} vinp{k} 100",
+                  f"vn{k} vn_source{k} 0 pwl(0 {COMMON_MODE} 1n {COMMON_MODE})", f"rn{k} vn_source{k} vinn{k} 100"]
     lines.append("xcore " + " ".join(nodes[port] for port in ports) + " blotherm_split")
 
-    # Bisect every slice at once: each step is one sampling edge from a fresh operating point.
+    # Load every rail with the encoder's pins
+    load = encoder_input()
+    lines += [f"c{port.lower()}_encoder {port.lower()} 0 {load}" for port in ports if re.fullmatch(r"TB?\d+", port)]
+    return lines, "slice" in missing
+
+
+def search_control(slices, lsb, steps):
+    """Bisect every slice after each previous decision at once. Each step is one transient of four edges.
+
+    Edges at 0.5 ns preset a 0, 4.5 ns test, 8.5 ns preset a 1 and 12.5 ns test. The preset levels lie 2 mV
+    beyond the window, so they always force their decision, and every preset is checked.
+    """
     count = len(slices)
-    control = [".control", "set num_threads=1", f"let low = vector({count + 1})", f"let high = vector({count + 1})"]
+    control = [".control", "set num_threads=1"]
+    for name in ("low0", "high0", "low1", "high1", "mid0", "mid1", "preset_miss"):
+        control.append(f"let {name} = vector({count + 1})")
     for i, k in enumerate(slices):
         ideal = (k - 8) * lsb
-        control += [f"let low[{i}] = {ideal - lsb:.6e}", f"let high[{i}] = {ideal + lsb:.6e}"]
-    control += [f"let mid = vector({count + 1})", f"let decision = vector({count + 1})", f"repeat {STEPS}", "  let mid = (low + high) / 2"]
+        control += [f"let low0[{i}] = {ideal - WINDOW * lsb:.6e}", f"let high0[{i}] = {ideal + WINDOW * lsb:.6e}",
+                    f"let low1[{i}] = {ideal - WINDOW * lsb:.6e}", f"let high1[{i}] = {ideal + WINDOW * lsb:.6e}"]
+    control += ["let preset_miss = 0 * preset_miss", "let shape = vector(16)",
+                f"repeat {steps}", "  let mid0 = (low0 + high0) / 2", "  let mid1 = (low1 + high1) / 2"]
     for i, k in enumerate(slices):
-        control += [f"  alter vp{k} dc = {COMMON_MODE} + mid[{i}] / 2", f"  alter vn{k} dc = {COMMON_MODE} - mid[{i}] / 2"]
-    control += ["  tran 5p 2.6n"]
+        control += [f"  let below = low0[{i}] - 2e-3", f"  let above = high1[{i}] + 2e-3"]
+        for source, sign in ((f"vp{k}", "+"), (f"vn{k}", "-")):
+            levels = ["below", "below", f"mid0[{i}]", f"mid0[{i}]", "above", "above", f"mid1[{i}]", f"mid1[{i}]"]
+            for j, (time, level) in enumerate(zip(PRESET_TIMES, levels)):
+                control += [f"  let shape[{2 * j}] = {time}", f"  let shape[{2 * j + 1}] = {COMMON_MODE} {sign} {level} / 2"]
+            control.append(f"  alter @{source}[pwl] = shape")
+
+    # A 20 ps print step leaves ngspice free to take longer steps between decisions.
+    # It gave the same thresholds as 5 ps to within 1 uV at tt, three times faster.
+    control += ["  tran 20p 14.5n"]
     for i, k in enumerate(slices):
-        control += [f"  let qv = v(t{k}) - v(tb{k})", f"  let decision[{i}] = qv[length(qv) - 1]",
-                    f"  if decision[{i}] > 0", f"    let high[{i}] = mid[{i}]", "  else", f"    let low[{i}] = mid[{i}]", "  end"]
-    control += ["  destroy all", "end", "let threshold = (low + high) / 2"]
+        control.append(f"  let rails = v(t{k}) - v(tb{k})")
+        for name, time in (("first", "4.4n"), ("after0", "6.4n"), ("second", "12.4n"), ("after1", "14.4n")):
+            control.append(f"  meas tran {name} find rails at={time}")
+        control += ["  if first > 0", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
+                    "  if second < 0", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
+                    "  if after0 > 0", f"    let high0[{i}] = mid0[{i}]", "  else", f"    let low0[{i}] = mid0[{i}]", "  end",
+                    "  if after1 > 0", f"    let high1[{i}] = mid1[{i}]", "  else", f"    let low1[{i}] = mid1[{i}]", "  end"]
+    control += ["  destroy all", "end"]
     for i, k in enumerate(slices):
-        control += [f"let found = threshold[{i}]", f"echo found {k} $&found"]
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+        control += [f"let found = (low0[{i}] + high0[{i}]) / 2", f"echo after0 {k} $&found",
+                    f"let found = (low1[{i}] + high1[{i}]) / 2", f"echo after1 {k} $&found",
+                    f"let found = preset_miss[{i}]", f"echo preset_miss {k} $&found"]
+    return control + [".endc", ".end"]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["linearity", "offset"])
-    arguments = parser.parse_args()
-
-    header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    fullscale, vdd = float(os.environ["SIGNOFF_FULLSCALE"]), float(os.environ["SIGNOFF_VDD"])
-    lsb = measure.lsb_of(fullscale)
-    slices = list(range(1, 16)) if arguments.figure == "linearity" else [8]
-
-    # Build the split core from the committed tap map
-    core, ports = split_core((ROOT / "cells" / "blotherm.spice").read_text(), slices)
-    path = Path(folder) / f"{arguments.figure}.sp"
-    path.write_text(deck(header, netlist, core, ports, slices, lsb, vdd))
-    print(f"searching {len(slices)} thresholds, {STEPS} steps, fullscale {fullscale} V", flush=True)
-
-    # Run the search
-    log = Path(folder) / f"{arguments.figure}.log"
+def run_ngspice(folder, name, text):
+    """Run one deck in the bench's folder, and return its log."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    log = Path(folder) / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", text):
         raise SystemExit(f"ngspice failed, see {log}")
-    found = {int(k): float(value) for k, value in re.findall(r"(?m)^found (\d+) (\S+)\s*$", text)}
-    if sorted(found) != slices:
-        raise SystemExit(f"thresholds found for {sorted(found)}, searched {slices}; see {log}")
-    values = [found[k] for k in slices]
-    resolution = 2 * lsb / 2 ** STEPS
-    for k, value in zip(slices, values):
-        edge = min(abs(value - (k - 8) * lsb - lsb), abs(value - (k - 8) * lsb + lsb))
-        if edge < 2 * resolution:
-            raise SystemExit(f"threshold {k} ran into the end of its search window, {value * 1e3:.3f} mV")
-        print(f"threshold_{k}_mv = {value * 1e3:.4f}")
+    return text
 
-    # Report figures
+
+def read_thresholds(text, slices):
+    """Thresholds after a 0 and after a 1 for each slice, and the slices whose presets failed, from the search log."""
+    found = {}
+    for previous in ("after0", "after1"):
+        found[previous] = {int(k): float(value) for k, value in re.findall(rf"(?m)^{previous} (\d+) (\S+)\s*$", text)}
+        if sorted(found[previous]) != slices:
+            raise SystemExit(f"thresholds {previous} found for {sorted(found[previous])}, searched {slices}")
+    misses = {int(k): float(value) for k, value in re.findall(r"(?m)^preset_miss (\d+) (\S+)\s*$", text)}
+    if sorted(misses) != slices:
+        raise SystemExit(f"preset checks found for {sorted(misses)}, searched {slices}")
+    return [found["after0"][k] for k in slices], [found["after1"][k] for k in slices], [k for k in slices if misses[k]]
+
+
+def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS):
+    """Thresholds of the given slices after a 0 and after a 1, in differential volts, and what went wrong.
+
+    A slice whose preset edges failed to force their decision, or whose threshold lies outside the window,
+    stops the search where strict is set. Otherwise it is reported, and its thresholds are only the ends
+    that the bisection reached.
+    """
+    header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Build the split core from the committed tap map
+    core, ports = split_core((ROOT / "cells" / "blotherm.spice").read_text(), slices, keep_others)
+    lines, schematic = circuit(netlist, core, ports, slices, lsb, vdd, unused)
+    print(f"searching {len(slices)} thresholds after each previous decision, {steps} steps, "
+          f"slice {'schematic' if schematic else 'from the netlist'}", flush=True)
+    text = run_ngspice(folder, "search", "\n".join(["* comparator threshold search", f'.include "{header}"']
+                                                    + lines + search_control(slices, lsb, steps)) + "\n")
+    after0, after1, missed = read_thresholds(text, slices)
+
+    # Check the presets and the window
+    problems = [f"a preset edge of slice {k} failed to force its decision" for k in missed]
+    resolution = 2 * WINDOW * lsb / 2 ** steps
+    for k, low, high in zip(slices, after0, after1):
+        for value in (low, high):
+            if WINDOW * lsb - abs(value - (k - 8) * lsb) < 2 * resolution:
+                problems.append(f"threshold {k} ran into the end of its search window, {value * 1e3:.3f} mV")
+    if problems and strict:
+        raise SystemExit("; ".join(problems))
+    return after0, after1, problems
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figure", choices=["linearity", "offset"])
+    parser.add_argument("--slice", type=int, default=OFFSET_SLICE, choices=range(1, 16),
+                        help=f"comparator of the offset search ({OFFSET_SLICE})")
+    arguments = parser.parse_args()
+    lsb = measure.lsb_of(float(os.environ["SIGNOFF_FULLSCALE"]))
+    slices = list(range(1, 16)) if arguments.figure == "linearity" else [arguments.slice]
+    after0, after1, _ = search(slices, lsb)
+
+    # Print each slice
+    hysteresis = []
+    for k, low, high in zip(slices, after0, after1):
+        hysteresis.append(high - low)
+        print(f"threshold_{k}_after0_mv = {low * 1e3:.4f}")
+        print(f"threshold_{k}_after1_mv = {high * 1e3:.4f}")
+        print(f"hysteresis_{k}_mv = {(high - low) * 1e3:.4f}")
+    _, widest = measure.worst(hysteresis)
+    print(f"hysteresis_mv = {abs(widest) * 1e3:.4f}")
+    print(f"hysteresis_lsb = {abs(widest) / lsb:.5f}")
+
+    # Judge the worse of the two previous decisions
     if arguments.figure == "offset":
-        print(f"offset_mv = {values[0] * 1e3:.4f}")
+        errors = [after0[0] - (arguments.slice - 8) * lsb, after1[0] - (arguments.slice - 8) * lsb]
+        print(f"offset_after0_mv = {errors[0] * 1e3:.4f}")
+        print(f"offset_after1_mv = {errors[1] * 1e3:.4f}")
+        print(f"offset_mv = {measure.worst(errors)[1] * 1e3:.4f}")
         return
-    dnl, inl, worst_dnl, worst_inl = measure.dnl_inl(values, lsb)
-    print(f"dnl_lsb = {worst_dnl:.4f}")
-    print(f"inl_lsb = {worst_inl:.4f}")
-    print(f"monotonic = {int(measure.is_monotonic(values))}")
+    results = [measure.dnl_inl(values, lsb) for values in (after0, after1)]
+    for name, (_, _, worst_dnl, worst_inl) in zip(("after0", "after1"), results):
+        print(f"dnl_{name}_lsb = {worst_dnl:.4f}")
+        print(f"inl_{name}_lsb = {worst_inl:.4f}")
+    print(f"dnl_lsb = {max(result[2] for result in results):.4f}")
+    print(f"inl_lsb = {max(result[3] for result in results):.4f}")
+    print(f"monotonic = {int(measure.is_monotonic(after0) and measure.is_monotonic(after1))}")
 
 
 if __name__ == "__main__":

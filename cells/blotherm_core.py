@@ -9,7 +9,7 @@ SLICES = 16
 def taps(k):
     """Ladder nodes of comparator k: REFP wide, REFP narrow, REFN wide, REFN narrow."""
     if k == 0:
-        return (16, 16, 16, 16)
+        return (15, 15, 17, 17)
     return (2 * k, 8 + k, 32 - 2 * k, 24 - k)
 
 
@@ -43,7 +43,8 @@ def core():
         wide_p, narrow_p, wide_n, narrow_n = (node(n) for n in taps(s))
         low, mid, high = (node(2 * s + i) for i in range(3))
         if s == 0:
-            lines += ["* dummy slice, all inputs on the ladder's middle",
+            lines += ["* dummy slice, inputs on the ladder's middle and references a segment either side",
+                      "* Its fixed imbalance decides every cycle, so the latch is never held metastable.",
                       f"xslice0 LAD16 LAD16 {wide_p} {narrow_p} {wide_n} {narrow_n} {low} {mid} {high} RANGE RANGE_B NBIAS CK0 Q0 QB0 VDD VSS slice",
                       "cq0_wire Q0 VSS 10f", "cqb0_wire QB0 VSS 10f", ""]
             continue

@@ -1,0 +1,101 @@
+"""Tests of the threshold search and latency bench builders."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from benches import latency, thresholds
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = (ROOT / "cells" / "blotherm.spice").read_text()
+TAPS = ("refp_wide", "refp_narrow", "refn_wide", "refn_narrow")
+
+
+def slice_lines(core):
+    return {int(match[1]): match[0] for match in re.finditer(r"(?m)^xslice(\d+) .*$", core)}
+
+
+def wire_slices(core):
+    return {int(match[1]) for match in re.finditer(r"(?im)^r\w*?[a-z](\d+)_wire ", core)}
+
+
+# Split core
+
+@pytest.mark.parametrize("k", range(1, 16))
+def test_one_searched_slice_keeps_its_own_wires_and_input(k):
+    core, ports = thresholds.split_core(CORE, [k])
+    assert wire_slices(core) == {k}
+    for tap in TAPS:
+        assert re.search(rf"(?im)^r{tap}{k}_wire ", core)
+    assert set(slice_lines(core)) == {0, k}
+    assert f"VINP{k} VINN{k}" in slice_lines(core)[k]
+    assert ports[-2:] == [f"VINP{k}", f"VINN{k}"]
+    assert [port for port in ports if re.fullmatch(r"TB?\d+", port)] == [f"T{k}", f"TB{k}"]
+
+
+def test_left_out_slices_keep_their_ladder_segments():
+    core, _ = thresholds.split_core(CORE, [8])
+    segments = re.findall(r"(?m)^xladder(\d+) (\S+) (\S+) (\S+) VSS ladder_segment$", core)
+    assert sorted(int(k) for k, *_ in segments) == [k for k in range(1, 16) if k != 8]
+    assert ("1", "LAD2", "LAD3", "LAD4") in segments
+
+
+def test_kept_slices_stay_on_the_shared_input():
+    core, ports = thresholds.split_core(CORE, [1, 8, 15], keep_others=True)
+    lines = slice_lines(core)
+    assert set(lines) == set(range(16))
+    assert "VINP VINN" in lines[2] and "VINP8 VINN8" in lines[8]
+    assert wire_slices(core) == set(range(1, 16))
+    assert ports[-6:] == ["VINP1", "VINN1", "VINP8", "VINN8", "VINP15", "VINN15"]
+
+
+def test_a_core_without_the_subcircuit_fails():
+    with pytest.raises(SystemExit):
+        thresholds.split_core("* empty\n", [8])
+
+
+# Search log
+
+def search_log(after0, after1, misses=0):
+    lines = []
+    for k, (low, high) in enumerate(zip(after0, after1), start=1):
+        lines += [f"after0 {k} {low}", f"after1 {k} {high}", f"preset_miss {k} {misses if k == 2 else 0}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_thresholds_are_read_in_slice_order():
+    after0, after1, missed = thresholds.read_thresholds(search_log([0.1, -0.2], [0.3, -0.4]), [1, 2])
+    assert after0 == [0.1, -0.2] and after1 == [0.3, -0.4] and missed == []
+
+
+def test_a_failed_preset_is_reported():
+    *_, missed = thresholds.read_thresholds(search_log([0.1, 0.2], [0.1, 0.2], misses=3), [1, 2])
+    assert missed == [2]
+
+
+@pytest.mark.parametrize("log", ["", "after0 1 0.1\nafter1 1 0.2\n", "after0 1 0.1\nafter0 2 0.2\nafter1 1 0.1\n"])
+def test_a_missing_threshold_fails(log):
+    with pytest.raises(SystemExit):
+        thresholds.read_thresholds(log, [1, 2])
+
+
+# Latency levels
+
+def test_latency_levels_sit_beyond_the_threshold_after_the_opposite_decision():
+    found = latency.levels(0.010, -0.004, [0.008, 0.008, 0.001])
+    assert found == pytest.approx([0.018, -0.012, 0.011])
+
+
+def test_time_constant_has_a_known_answer_and_takes_the_slower_polarity():
+    tau = 35e-12
+    delays = {(1e-3, 1): 400e-12, (100e-6, 1): 400e-12 + tau * 2.302585,
+              (1e-3, 0): 380e-12, (100e-6, 0): 380e-12 + 0.5 * tau * 2.302585}
+    assert latency.time_constant(delays) == pytest.approx(tau, rel=1e-5)
+    delays[(100e-6, 0)] = 380e-12 + 2 * tau * 2.302585
+    assert latency.time_constant(delays) == pytest.approx(2 * tau, rel=1e-5)
+
+
+def test_time_constant_needs_both_overdrives():
+    with pytest.raises(KeyError):
+        latency.time_constant({(1e-3, 1): 400e-12, (1e-3, 0): 400e-12})
