@@ -1,9 +1,12 @@
 # Blotherm build, test and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/blotherm.toml
 
-.PHONY: all setup netlists encoder tables test signoff sine review clean
+.PHONY: all setup netlists encoder tables layout test signoff sine review clean
 
 all: netlists
 
@@ -21,6 +24,10 @@ encoder:
 
 tables:
 	$(PYTHON) design/tables.py
+
+# The drawn comparator slice, build/layout/slice.gds
+layout:
+	$(MAGIC) layout/slice.tcl </dev/null
 
 # Unit tests, then the whole sign-off run and the pending list
 test: setup all
