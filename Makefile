@@ -6,7 +6,7 @@ PDK ?= sky130A
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/blotherm.toml
 
-.PHONY: all setup netlists encoder tables layout test signoff sine review clean
+.PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review clean
 
 all: netlists
 
@@ -28,6 +28,10 @@ tables:
 # The drawn comparator slice, build/layout/slice.gds
 layout:
 	$(MAGIC) layout/slice.tcl </dev/null
+
+# Plot of the drawn slice, doc/slice_layout.png
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png
 
 # Unit tests, then the whole sign-off run and the pending list
 test: setup all
