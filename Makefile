@@ -33,15 +33,17 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png
 
-# Unit tests, then the whole sign-off run and the pending list
-test: setup all
+# Unit tests, then the whole sign-off runs and the pending list
+test: setup all layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/slice.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
+	signoff run signoff/slice.toml
 
 # The 117.5 MHz sine at typical, both ranges, with its codes and plot
 sine: setup all
