@@ -177,8 +177,8 @@ via1 $vss_x 31.0
 # Ladder segment, one resistor at each quarter of the height
 set ladder_y {14.0 42.0}
 foreach y $ladder_y {
-    device sky130_fd_pr__res_high_po_2p85 {l 0.5 viagr 100} $ladder_x $y
-    rect metal1 [expr {[ring $ladder_x 2.255] - 0.1}] [expr {$y - 1.5}] $vss_left_x [expr {$y + 1.5}]
+    set cell [device sky130_fd_pr__res_high_po_2p85 {l 0.5 viagr 100} $ladder_x $y]
+    rect metal1 [expr {[ring $ladder_x [lindex [half $cell] 0]] - 0.1}] [expr {$y - 1.5}] $vss_left_x [expr {$y + 1.5}]
 }
 vwire metal1 $ladder_x 0 13.0 2.0
 vwire metal1 $ladder_x 15.0 41.0 2.0
@@ -191,10 +191,10 @@ set mux_n_x 9.0
 set mux_p_x 15.2
 set mux_w 5.5
 foreach {yc out_x} [list 16.5 $refn_x 41.0 $refp_x] {
-    device sky130_fd_pr__nfet_01v8_lvt {w 5.5 l 0.5 nf 4 viagl 100} $mux_n_x $yc
-    device sky130_fd_pr__pfet_01v8_lvt {w 5.5 l 0.35 nf 4 viagr 100} $mux_p_x $yc
-    rect metal1 $vss_left_x [expr {$yc - 1.5}] [expr {[ring $mux_n_x -2.415] + 0.1}] [expr {$yc + 1.5}]
-    rect metal1 [expr {[ring $mux_p_x 2.115] - 0.1}] [expr {$yc - 1.5}] $vdd_x [expr {$yc + 1.5}]
+    set n_cell [device sky130_fd_pr__nfet_01v8_lvt {w 5.5 l 0.5 nf 4 viagl 100} $mux_n_x $yc]
+    set p_cell [device sky130_fd_pr__pfet_01v8_lvt {w 5.5 l 0.35 nf 4 viagr 100} $mux_p_x $yc]
+    rect metal1 $vss_left_x [expr {$yc - 1.5}] [expr {[ring $mux_n_x -[lindex [half $n_cell] 0]] + 0.1}] [expr {$yc + 1.5}]
+    rect metal1 [expr {[ring $mux_p_x [lindex [half $p_cell] 0]] - 0.1}] [expr {$yc - 1.5}] $vdd_x [expr {$yc + 1.5}]
 
     set n_gate [fingers $mux_n_x 4 0.5]
     set n_diff [diffusions $mux_n_x 4 0.5]
@@ -267,8 +267,8 @@ set tail_x 27.8
 set input_x 35.8
 set tail_w 4.0
 set input_w 10.0
-device sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 6 viagl 100} $tail_x $pre_y
-device sky130_fd_pr__nfet_01v8 {w 10 l 0.42 nf 10 viagl 100} $input_x $pre_y
+set tail_row [device sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 6 viagl 100} $tail_x $pre_y]
+set input_row [device sky130_fd_pr__nfet_01v8 {w 10 l 0.42 nf 10 viagl 100} $input_x $pre_y]
 set t_gate [fingers $tail_x 6 0.5]
 set t_diff [diffusions $tail_x 6 0.5]
 set i_gate [fingers $input_x 10 0.42]
@@ -280,10 +280,10 @@ set tail1_y 45.4
 set tail2_y 46.6
 set outp_y 49.9
 set outn_y 50.5
-set input_ring [ring $input_x -4.385]
+set input_ring [ring $input_x -[lindex [half $input_row] 0]]
 hwire metal2 $vss_y $vss_x $input_ring
 via1 $vss_x $vss_y
-via1 [ring $tail_x -3.205] $vss_y
+via1 [ring $tail_x -[lindex [half $tail_row] 0]] $vss_y
 via1 $input_ring $vss_y
 foreach k {0 1 3 5 6} {
     via1 [lindex $t_diff $k] $vss_y
@@ -314,7 +314,7 @@ foreach k {0 5} {
 #   C xin_n (INN, OUTP, TAIL2)  D xref_n (REFN, OUTN, TAIL2)
 set top_pad [pad $pre_y $input_w 1 nfet]
 set bottom_pad [pad $pre_y $input_w -1 nfet]
-foreach {net k track y} [list INP 4 $vinp_x 52.6 INP 5 $vinp_x 52.6 INN 2 $vinn_x 53.2 INN 7 $vinn_x 53.2] {
+foreach {k y} {4 52.6 5 52.6 2 53.2 7 53.2} {
     gate_to_track [lindex $i_gate $k] $top_pad $y
 }
 foreach {k y} {3 39.4 6 39.4 1 38.8 8 38.8} {
@@ -353,7 +353,8 @@ via1 $outp_x $outp_y
 via1 $outn_x $outn_y
 
 # Loads, 1.41 x 48 um with a dummy on each side; OUTP and OUTN at the top
-device sky130_fd_pr__res_high_po_1p41 {l 48 nx 4 viagl 100 viagr 100} $loads_x $loads_y
+set loads_cell [device sky130_fd_pr__res_high_po_1p41 {l 48 nx 4 viagl 100 viagr 100} $loads_x $loads_y]
+set loads_half [lindex [half $loads_cell] 0]
 set head_top [expr {$loads_y + 25.0}]
 set head_bottom [expr {$loads_y - 25.0}]
 foreach {k y} [list 1 $outp_y 2 $outn_y] {
@@ -363,8 +364,8 @@ foreach {k y} [list 1 $outp_y 2 $outn_y] {
     via1 $x 3.0
 }
 foreach head [list $head_top $head_bottom] {
-    rect metal1 [expr {[ring $loads_x -4.37] - 0.1}] [expr {$head - 0.5}] [lindex $load_x 0] [expr {$head + 0.5}]
-    rect metal1 [lindex $load_x 3] [expr {$head - 0.5}] [expr {[ring $loads_x 4.37] + 0.1}] [expr {$head + 0.5}]
+    rect metal1 [expr {[ring $loads_x -$loads_half] - 0.1}] [expr {$head - 0.5}] [lindex $load_x 0] [expr {$head + 0.5}]
+    rect metal1 [lindex $load_x 3] [expr {$head - 0.5}] [expr {[ring $loads_x $loads_half] + 0.1}] [expr {$head + 0.5}]
 }
 
 # Supply rails along the bottom for the loads and the latch
@@ -374,7 +375,7 @@ hwire metal2 3.0 $vdd_x $rail_vdd_x 0.5
 via1 $vdd_x 3.0
 hwire metal2 1.9 $vss_x $rail_vss_x
 via1 $vss_x 1.9
-via1 [ring $loads_x -4.37] 1.9
+via1 [ring $loads_x -$loads_half] 1.9
 
 # Latch device sizes, as in cells/strongarm.spice; a resize is an edit here
 set latch {
