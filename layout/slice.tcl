@@ -245,16 +245,19 @@ foreach {yc out_x} [list 16.5 $refn_x 41.0 $refp_x] {
     via1 $range_b_x $p_bottom
 }
 
-# Reference capacitors, mirrored so that the bottom plate contact lies over
-# the left VSS line
-set mim_x 16.67
-foreach {y out_x tap_y} [list 11.4 $refn_x 24.0 44.6 $refp_x 32.6] {
-    device sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} $mim_x $y h
-    foreach offset {-8.4 8.4} {
-        via_stack $vss_left_x [expr {$y + $offset}] metal3
-    }
+# Reference capacitors over the muxes, clear of the OUTP line; the bottom
+# plate contact on their right side goes down to VSS
+set mim_x 12.97
+set plate_x 21.7
+set bottom_plate_x 23.64
+foreach {y out_x tap_y vss_y} [list 11.4 $refn_x 24.0 6.0 44.6 $refp_x 32.6 44.0] {
+    device sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} $mim_x $y
+    spine $bottom_plate_x $vss_y
+    hwire metal2 $vss_y $vss_x $bottom_plate_x
+    via1 $vss_x $vss_y
     set plate_edge [expr {$tap_y > $y ? $y + 9.6 : $y - 9.6}]
-    vwire metal4 $out_x [expr {min($plate_edge, $tap_y) - 0.2}] [expr {max($plate_edge, $tap_y) + 0.2}] 0.6
+    vwire metal4 $plate_x [expr {min($plate_edge, $tap_y) - 0.3}] [expr {max($plate_edge, $tap_y) + 0.3}] 0.6
+    hwire metal4 $tap_y [expr {$plate_x - 0.3}] [expr {$out_x + 0.3}] 0.6
     via_stack $out_x $tap_y metal4
     rect metal3 [expr {$out_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$out_x + 0.3}] [expr {$tap_y + 0.3}]
 }
@@ -263,7 +266,7 @@ vwire metal1 $refp_x 32.4 41.0
 
 # Preamplifier, tails left of the input row so that TAIL1 and TAIL2 run straight
 set pre_y 46.0
-set tail_x 27.8
+set tail_x 28.0
 set input_x 35.8
 set tail_w 4.0
 set input_w 10.0
@@ -339,7 +342,7 @@ foreach k {0 1 2 3} {
     lappend load_x [expr {$loads_x + ($k - 1.5) * 1.89}]
 }
 set latch_x 32.525
-set outp_x 24.3
+set outp_x 24.5
 set outn_x [expr {2 * $latch_x - $outp_x}]
 hwire metal2 $outp_y $outp_x [lindex $load_x 1]
 hwire metal2 $outn_y $outp_x [lindex $load_x 2]
