@@ -334,7 +334,8 @@ via1 $refp_x 38.8
 gate_to_strap [lindex $i_gate 0] $bottom_pad -1 $tail1_y
 gate_to_strap [lindex $i_gate 9] $bottom_pad -1 $tail1_y
 
-# Outputs: both straps start at the same finger and end on their loads
+# Outputs: both straps start at the OUTP line beside the tails and end on
+# their loads, so their lengths differ by one load pitch only
 set loads_x 46.4
 set loads_y 28.0
 set load_x {}
@@ -380,7 +381,8 @@ hwire metal2 1.9 $vss_x $rail_vss_x
 via1 $vss_x 1.9
 via1 [ring $loads_x -$loads_half] 1.9
 
-# Latch device sizes, as in cells/strongarm.spice; a resize is an edit here
+# Latch device sizes, as in cells/strongarm.spice; a resize is an edit here.
+# w is the width of one finger, so the tail and the input pair are two fingers.
 set latch {
     tail      {w 2 l 0.15 nf 2}
     input     {w 4 l 0.15 nf 2}
@@ -438,7 +440,7 @@ proc strips {x length} {
     return [list [expr {$x - $offset}] [expr {$x + $offset}]]
 }
 
-# Spines on metal3, clear of the reference capacitors
+# Spines on metal3
 set dn_x 29.2
 set on_x 31.6
 set set_x 30.62
