@@ -1,9 +1,12 @@
 # Blotherm build, test and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/blotherm.toml
 
-.PHONY: all setup netlists encoder tables test signoff sine review clean
+.PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review clean
 
 all: netlists
 
@@ -22,15 +25,25 @@ encoder:
 tables:
 	$(PYTHON) design/tables.py
 
-# Unit tests, then the whole sign-off run and the pending list
-test: setup all
+# The drawn comparator slice, build/layout/slice.gds
+layout:
+	$(MAGIC) layout/slice.tcl </dev/null
+
+# Plot of the drawn slice, doc/slice_layout.png
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png
+
+# Unit tests, then the whole sign-off runs and the pending list
+test: setup all layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/slice.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
+	signoff run signoff/slice.toml
 
 # The 117.5 MHz sine at typical, both ranges, with its codes and plot
 sine: setup all
