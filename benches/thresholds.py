@@ -63,8 +63,8 @@ def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
     nodes.update({"VDD": "vdd", "VSS": "0", "VINP": "vin_unused_p", "VINN": "vin_unused_n"})
     lines = [f'.include "{netlist}"']
 
-    # Take the slice and the ladder segment from the netlist where they are listed cells
-    missing = [cell for cell in ("slice", "ladder_segment") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
+    # Take the slice, ladder segment and clock tree from the netlist where they are listed cells
+    missing = [cell for cell in ("slice", "ladder_segment", "clock_tree") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
     lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
     lines += [
         core,

@@ -177,7 +177,7 @@ via1 $vss_x 31.0
 # Ladder segment, one resistor at each quarter of the height
 set ladder_y {14.0 42.0}
 foreach y $ladder_y {
-    set cell [device sky130_fd_pr__res_high_po_2p85 {l 0.5 viagr 100} $ladder_x $y]
+    set cell [device sky130_fd_pr__res_high_po_2p85 {l 0.52 viagr 100} $ladder_x $y]
     rect metal1 [expr {[ring $ladder_x [lindex [half $cell] 0]] - 0.1}] [expr {$y - 1.5}] $vss_left_x [expr {$y + 1.5}]
 }
 vwire metal1 $ladder_x 0 13.0 2.0
