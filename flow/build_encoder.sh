@@ -30,6 +30,10 @@ echo "build_encoder: synthesis (log in build/encoder/synth.log)"
 yosys -q -l "$out/synth.log" -c "$root/flow/synth.tcl"
 sed -n -E 's/^ +([0-9]+) +[0-9.]+ +(cells|sky130_fd_sc_hd__.*)$/build_encoder:   \1 \2/p' "$out/encoder_stat.txt"
 
+# Put the latest input of each NAND on its fastest pin
+echo "build_encoder: NAND input order"
+python3 "$root/flow/order_pins.py" "$out/encoder_synth.v"
+
 # Write the kit-cell SPICE netlist
 echo "build_encoder: SPICE netlist"
 python3 "$root/flow/cells_to_spice.py" "$out/encoder_synth.v" "$out/encoder_cells.spice"

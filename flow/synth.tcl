@@ -46,20 +46,29 @@ read_verilog -sv [file join $root rtl encoder.sv]
 hierarchy -check -top encoder
 synth -top encoder -noabc
 
-# Mark the levels of the NAND-NAND-NOR-NAND tree
-select -set level1 w:term_n w:pair_n %u %ci*
-select -set level2 w:group %ci* @level1 %d
-select -set level3 w:half_n %ci* w:group %ci* %d
+# Mark the levels.
+# Level 1 holds the D0 products and the TB pairs of the thresholds, level 2
+# the D0 groups and the thresholds, level 3 the D0 NOR gates and the windows.
+select -set products encoder_lsb/w:term_n encoder_threshold/w:pair_n %u %ci*
+select -set groups encoder_lsb/w:group %ci* @products %d
+select -set thresholds encoder_threshold/w:below %ci* @products %d
+select -set nors encoder_lsb/w:half_n %ci* encoder_lsb/w:group %ci* %d
+select -set windows encoder/w:window_n %ci*
 
 # Map one level at a time.
 # A single ABC run merges the levels into wide OR cells, so each level is
 # cut at its kept nets and mapped alone, which also fixes its drive strength.
-puts "synth: mapping product terms"
-abc -liberty $lib {*}[drive_only 1] @level1
-puts "synth: mapping group NANDs"
-abc -liberty $lib {*}[drive_only 1] @level2
+# Each threshold drives up to three windows or outputs, so it gets drive 2.
+puts "synth: mapping product terms and threshold pairs"
+abc -liberty $lib {*}[drive_only 1] @products
+puts "synth: mapping groups"
+abc -liberty $lib {*}[drive_only 1] @groups
+puts "synth: mapping thresholds"
+abc -liberty $lib {*}[drive_only 2] @thresholds
 puts "synth: mapping NOR level"
-abc -liberty $lib {*}[drive_only 2] @level3
+abc -liberty $lib {*}[drive_only 2] @nors
+puts "synth: mapping windows"
+abc -liberty $lib {*}[drive_only 1] @windows
 puts "synth: mapping output gates"
 abc -liberty $lib {*}[drive_only 2]
 

@@ -19,6 +19,7 @@ COSIM = BUILD / "encoder_cosim.so"
 RTL = ROOT / "rtl" / "encoder.sv"
 DELAY = ROOT / "flow" / "encoder_delay.py"
 CELLS_TO_SPICE = ROOT / "flow" / "cells_to_spice.py"
+ORDER_PINS = ROOT / "flow" / "order_pins.py"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIB_DIR = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 KIT_SPICE = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -62,13 +63,15 @@ def count_of_ones(t):
 
 
 def encoder_reference(t):
-    """D3 is the corrected middle comparator, D2..D0 OR the positions of every top edge."""
+    """Each bit is the OR of its windows m[a] & ~m[e] on the corrected code m, where [a, e)
+    runs over the counts that have the bit set (m[0] = 1, m[16] = 0)."""
     code = [1] + corrected(t) + [0]
-    low = 0
-    for k in range(1, 16):
-        if code[k] and not code[k + 1]:
-            low |= k & 7
-    return (code[8] << 3) | low
+    d = 0
+    for bit in range(4):
+        width = 1 << bit
+        if any(code[start] and not code[start + width] for start in range(width, 16, 2 * width)):
+            d |= 1 << bit
+    return d
 
 
 def word_rails(word):
@@ -189,7 +192,7 @@ def test_netlist_structure():
     assert all(cell.startswith("sky130_fd_sc_hd__") for cell in cells)
     assert depth <= 4
     kinds = {re.sub(r"_\d+$", "", cell.split("__")[1]) for cell in cells}
-    assert kinds <= {"nand2", "nand3", "nand4", "nor2"}
+    assert kinds <= {"nand2", "nand3", "nand4", "nor2", "inv"}
 
 
 def test_cells_spice_header():
@@ -397,3 +400,72 @@ def test_cells_to_spice_rejects(tmp_path, slip):
     result, output = convert_small(tmp_path, text)
     assert result.returncode != 0
     assert not output.exists()
+
+
+# NAND input order
+
+LATE_INPUT_NETLIST = """\
+module encoder(t, d);
+  input [4:1] t;
+  output [1:0] d;
+  wire early;
+  wire late;
+  sky130_fd_sc_hd__nand2_1 _0_ (
+    .A(t[1]),
+    .B(t[2]),
+    .Y(early)
+  );
+  sky130_fd_sc_hd__nand2_1 _1_ (
+    .A(early),
+    .B(t[3]),
+    .Y(late)
+  );
+  sky130_fd_sc_hd__nand4_1 _2_ (
+    .A(t[4]),
+    .B(early),
+    .C(t[1]),
+    .D(late),
+    .Y(d[0])
+  );
+  sky130_fd_sc_hd__nor2_1 _3_ (
+    .A(t[4]),
+    .B(late),
+    .Y(d[1])
+  );
+endmodule
+"""
+
+
+def test_order_pins_small(tmp_path):
+    netlist = tmp_path / "small.v"
+    netlist.write_text("// test netlist\n" + LATE_INPUT_NETLIST)
+    result = subprocess.run([sys.executable, str(ORDER_PINS), str(netlist)], capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "1 of 3 NAND cells reordered" in result.stdout
+    design = cells_to_spice.parse_netlist(netlist)
+    pins = {instance["name"]: instance["pins"] for instance in design["instances"]}
+    assert pins["_2_"]["A"] == ("net", "late", None)
+    assert pins["_2_"]["B"] == ("net", "early", None)
+    assert pins["_2_"]["Y"] == ("net", "d", 0)
+    assert {pins["_2_"]["C"], pins["_2_"]["D"]} == {("net", "t", 4), ("net", "t", 1)}
+    assert pins["_1_"]["A"] == ("net", "early", None)
+    assert pins["_3_"]["A"] == ("net", "t", 4)
+
+
+def test_netlist_latest_input_on_pin_a():
+    need_build()
+    design = cells_to_spice.parse_netlist(NETLIST)
+    spec = importlib.util.spec_from_file_location("order_pins", ORDER_PINS)
+    order_pins = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(order_pins)
+    net_level = order_pins.levels(design)
+    checked = 0
+    for instance in design["instances"]:
+        if not order_pins.ORDERED.match(instance["cell"]):
+            continue
+        inputs = {pin: net_level(bit) for pin, bit in instance["pins"].items() if pin != "Y"}
+        assert inputs["A"] == max(inputs.values()), instance["name"]
+        checked += 1
+    print(f"order: pin A carries the latest input on {checked} NAND cells")
+    assert checked > 40
