@@ -10,7 +10,8 @@ selects its two references with lvt transmission gates, compares them with the i
 resistively loaded preamplifier (two 40 uA pairs, gain 4), and decides in a StrongARM latch whose NAND SR
 latch drives both rails of the thermometer code. A two-level inverter tree carries CLK to the 16 latches. The
 SystemVerilog encoder corrects single bubbles with a majority of three, folded into four NAND and NOR levels
-that read both rails, and gives offset binary.
+that read both rails, and gives offset binary. It reads every even threshold from TB alone, so a slice that
+is still deciding, with both rails high or both low, moves the code by at most 1 LSB.
 
 ```
 VINP,VINN --100R--> 16 slices: range mux -> preamp -> StrongARM -> SR latch -> T[15:1], TB[15:1]
@@ -67,9 +68,11 @@ sampling delay (schematic).
 
 `signoff/pending` lists every row, block and planted fault of the specification that is not built or not met
 yet, with its reason, and `make test` prints it. Not built yet: the Python model and SNDR, the agreement
-bench, the encoder's self-checking testbench, reset test and OpenROAD flow, the drawn and extracted slice,
+bench, the encoder's sign-off testbench, reset test and OpenROAD flow, the drawn and extracted slice,
 the RANGE toggle bench, and three of the four planted faults. The one planted fault so far crosses the inputs
 of the SR latch's NAND stacks (`tests/faults/crossed_sr_inputs.patch`), and the latency bench catches it.
+The unit tests already run an Icarus testbench of the encoder (`tests/cases/encoder_tb.sv`) on the RTL and on
+the synthesised netlist, with every undecided slice and every single bubble, but it gives no sign-off figure.
 
 ## Known simulator limitation
 
