@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -14,6 +16,12 @@ from model import measure  # noqa: E402
 PERIOD = 4e-9
 FIRST_EDGE = 10e-9
 COMMON_MODE = 1.2
+
+# RANGE toggle: 0.1 LSB of the new range, sampled 50 ps before the clock pin's mid-rail crossing
+LSB = {"wide": 1.2 / 16, "narrow": 0.6 / 16}
+TOGGLE_LSB = 0.1
+BEFORE_EDGE = 50e-12
+SETTLED_EDGES = 2
 
 
 def setting(name):
@@ -65,6 +73,50 @@ def kickback(folder, lsb, vdd):
     print(f"worst_cycle = {cycle}")
 
 
+def range_toggle(folder, vdd):
+    taps = [f"{side}{k}" for k in range(1, 16) for side in ("refp", "refn")]
+    data = measure.read_wrdata(folder / "range_toggle_taps.txt", ["range", "clk"] + taps)
+    rests = {}
+    for name in ("wide", "narrow"):
+        operating_point = measure.read_wrdata(folder / f"range_toggle_rest_{name}.txt", taps)
+        rests[name] = np.array([operating_point[tap][0] for tap in taps])
+
+    # Find both changes of the RANGE source and every clock edge at the pin
+    time = data["time"]
+    raised = measure.crossings(time, data["range"], vdd / 2, True)
+    lowered = measure.crossings(time, data["range"], vdd / 2, False)
+    if raised.size != 1 or lowered.size != 1 or not raised[0] < lowered[0]:
+        raise SystemExit(f"RANGE must rise once and then fall once, found {raised.size} rises and {lowered.size} falls")
+    edges = measure.crossings(time, data["clk"], vdd / 2, True)
+    changes = (("narrow", "wide", raised[0], lowered[0]), ("wide", "narrow", lowered[0], time[-1]))
+
+    counts = {}
+    for new, old, change, end in changes:
+        before = edges[edges < change][-SETTLED_EDGES:]
+        after = edges[(edges > change) & (edges < end)]
+        if before.size < SETTLED_EDGES:
+            raise SystemExit(f"fewer than {SETTLED_EDGES} clock edges before RANGE changes to the {new} range")
+
+        # Check the old range's rest values hold before the change
+        samples = [measure.sample(time, data[tap], before - BEFORE_EDGE) for tap in taps]
+        edge, tap, error = measure.settling_edge(samples, rests[old], TOGGLE_LSB * LSB[old])
+        if edge != 1:
+            raise SystemExit(f"{taps[tap]} is {error / LSB[old]:.3f} LSB from its {old} rest value before RANGE "
+                             f"changes, so the rest values do not hold while the clock runs")
+
+        # Count edges until every reference stays within the new range's tolerance
+        samples = [measure.sample(time, data[tap], after - BEFORE_EDGE) for tap in taps]
+        edge, tap, error = measure.settling_edge(samples, rests[new], TOGGLE_LSB * LSB[new])
+        if edge is None or edge > after.size - SETTLED_EDGES:
+            raise SystemExit(f"the references do not settle on the {new} range within {after.size - SETTLED_EDGES} "
+                             f"of the {after.size} edges observed")
+        if tap is not None:
+            print(f"{new} range: last outside at edge {edge - 1}, {taps[tap]} {error / LSB[new]:.3f} LSB from rest")
+        print(f"{new}_cycles = {edge}")
+        counts[new] = edge
+    print(f"range_toggle_cycles = {max(counts.values())}")
+
+
 def power(folder, lsb, vdd):
     data = measure.read_wrdata(folder / "power_supplies.txt", ["vdd", "i_vdd", "vref", "i_vref"])
     start = FIRST_EDGE + PERIOD
@@ -114,8 +166,13 @@ def latency(folder, lsb, vdd):
 def main():
     bench = sys.argv[1]
     folder = Path(setting("dir"))
-    lsb = measure.lsb_of(float(setting("fullscale")))
     vdd = float(setting("vdd"))
+
+    # The toggle bench covers both ranges, so it has no full scale
+    if bench == "range_toggle":
+        range_toggle(folder, vdd)
+        return
+    lsb = measure.lsb_of(float(setting("fullscale")))
     {"ramp": ramp, "sine": sine, "kickback": kickback, "power": power, "latency": latency}[bench](folder, lsb, vdd)
 
 

@@ -286,6 +286,35 @@ def settle_error(samples, rest, lsb):
     return float(deviation[tap, cycle]), int(tap), int(cycle)
 
 
+# Settling after a RANGE change
+
+def settling_edge(samples, rest, tolerance):
+    """First edge, counted from 1, from which every tap stays within tolerance of its rest value.
+
+    samples holds taps x edges. Returns (edge, tap, error): tap and error are the worst tap and its
+    |v - rest| at the last edge outside tolerance (None and 0.0 when every edge is inside). edge is None
+    when the last edge is still outside.
+    """
+    samples = np.asarray(samples, dtype=float)
+    rest = np.asarray(rest, dtype=float)
+    if samples.ndim != 2 or samples.size == 0 or rest.shape != (samples.shape[0],):
+        raise MeasureError(f"need samples as taps x edges and one rest value per tap, "
+                           f"got {samples.shape} and {rest.shape}")
+    if not (np.isfinite(samples).all() and np.isfinite(rest).all()):
+        raise MeasureError("tap voltages contain NaN or infinite values")
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance}")
+
+    deviation = np.abs(samples - rest[:, np.newaxis])
+    outside = np.flatnonzero((deviation > tolerance).any(axis=0))
+    if outside.size == 0:
+        return 1, None, 0.0
+    last = int(outside[-1])
+    tap = int(np.argmax(deviation[:, last]))
+    edge = None if last == samples.shape[1] - 1 else last + 2
+    return edge, tap, float(deviation[tap, last])
+
+
 # Rail timing for the latency bench
 
 def sample(time, wave, times):
@@ -301,6 +330,11 @@ def _crossings(time, wave, level, rising):
     above = wave > level
     steps = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
     return time[steps] + (level - wave[steps]) * (time[steps + 1] - time[steps]) / (wave[steps + 1] - wave[steps])
+
+
+def crossings(time, wave, level, rising):
+    """Every time at which the waveform crosses level in the given direction."""
+    return _crossings(np.asarray(time, dtype=float), np.asarray(wave, dtype=float), level, rising)
 
 
 def crossing(time, wave, level, after, rising):

@@ -1,5 +1,6 @@
 """Tests of the bench measurements."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 from model.measure import (
     MeasureError, average_power, code_error, codes_at, dnl_inl, edge_times, ideal_code,
     ideal_thresholds, is_monotonic, main, ramp_signal, read_numbers, read_wrdata,
-    settle_error, sine_signal, threshold_error, worst)
+    settle_error, settling_edge, sine_signal, threshold_error, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 LSB_WIDE = 1.2 / 16
@@ -412,3 +413,108 @@ def test_figure_from_printed_text():
     for broken in ("", "encoder_delay_ns = x\n", "encoder_delay_ns = 1\nencoder_delay_ns = 2\n", "encoder_delay_ns = nan\n"):
         with pytest.raises(MeasureError):
             figure_from(broken, "encoder_delay_ns")
+
+
+# Settling after a RANGE change
+
+def test_settling_edge_of_known_decay():
+    rest = np.array([0.90, 1.20, 1.50])
+    edges = np.arange(12)
+    samples = rest[:, np.newaxis] + np.zeros((3, 12))
+    samples[2] += 0.1 * np.exp(-edges / 2.0)
+    # 0.1 exp(-n/2) falls below 3.75 mV from edge index 7 on, the 8th edge
+    assert settling_edge(samples, rest, 0.1 * LSB_NARROW) == (8, 2, pytest.approx(0.1 * np.exp(-3.0)))
+    # Twice the tolerance settles one edge earlier
+    assert settling_edge(samples, rest, 0.1 * LSB_WIDE)[0] == 7
+
+
+def test_settling_edge_counts_from_the_last_excursion_of_either_sign():
+    rest = np.array([1.0, 1.1])
+    samples = rest[:, np.newaxis] + np.zeros((2, 10))
+    samples[0, 1] += 0.05
+    samples[1, 5] -= 0.01
+    assert settling_edge(samples, rest, 0.004) == (7, 1, pytest.approx(0.01))
+    assert settling_edge(rest[:, np.newaxis] + np.zeros((2, 4)), rest, 0.004) == (1, None, 0.0)
+
+
+def test_settling_edge_refuses_an_unsettled_end_and_bad_input():
+    rest = np.array([1.0, 1.1])
+    samples = rest[:, np.newaxis] + np.zeros((2, 6))
+    samples[1, -1] += 0.01
+    assert settling_edge(samples, rest, 0.004)[0] is None
+    with pytest.raises(MeasureError):
+        settling_edge(samples, rest[:1], 0.004)
+    with pytest.raises(MeasureError, match="tolerance"):
+        settling_edge(samples, rest, 0.0)
+    samples[0, 2] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        settling_edge(samples, rest, 0.004)
+
+
+TOGGLE_TAPS = [f"{side}{k}" for k in range(1, 16) for side in ("refp", "refn")]
+TOGGLE_VDD = 1.62
+TOGGLE_TAU = 4e-9
+
+
+def toggle_run(folder, kick=0.0, raised=25.875e-9, lowered=73.875e-9, stop=122e-9):
+    """Files of a RANGE toggle run whose references settle exponentially with TOGGLE_TAU.
+
+    Every reference jumps by kick right after each clock edge and recovers in 200 ps.
+    """
+    time = np.arange(0.0, stop, 10e-12)
+    starts = 2e-9 + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    phase = time[:, np.newaxis] - starts
+    clk = TOGGLE_VDD * np.clip(np.minimum(phase / 50e-12, (1.975e-9 - phase) / 50e-12), 0, 1).max(axis=1)
+    source = TOGGLE_VDD * ((time >= raised) & (time < lowered))
+
+    wide = 0.9 + 0.02 * np.arange(30)
+    narrow = wide + 0.131
+    taps = []
+    for index in range(30):
+        towards_narrow = narrow[index] + (wide[index] - narrow[index]) * np.exp(-np.clip(time - raised, 0, None) / TOGGLE_TAU)
+        towards_wide = wide[index] + (towards_narrow - wide[index]) * np.exp(-np.clip(time - lowered, 0, None) / TOGGLE_TAU)
+        kicks = kick * np.where(phase > 60e-12, np.exp(-(phase - 60e-12) / 200e-12), 0).sum(axis=1)
+        taps.append(np.where(time < lowered, towards_narrow, towards_wide) + kicks)
+
+    write_wrdata(folder / "range_toggle_taps.txt", time, source, clk, *taps)
+    write_wrdata(folder / "range_toggle_rest_wide.txt", [0.0], *[[value] for value in wide])
+    write_wrdata(folder / "range_toggle_rest_narrow.txt", [0.0], *[[value] for value in narrow])
+
+
+def run_post(folder, bench="range_toggle"):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(TOGGLE_VDD)}
+    return subprocess.run([sys.executable, str(ROOT / "benches/post.py"), bench], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_range_toggle_counts_edges_of_each_direction(tmp_path):
+    # 131 mV decays to 3.75 mV in 14.2 ns and to 7.5 mV in 11.4 ns. The change is 150 ps before an edge,
+    # so the edges are sampled 0.1, 4.1, 8.1, 12.1 and 16.1 ns after it.
+    toggle_run(tmp_path, kick=0.02)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures == {"narrow_cycles": "5", "wide_cycles": "4", "range_toggle_cycles": "5"}
+
+
+def test_range_toggle_refuses_broken_runs(tmp_path):
+    toggle_run(tmp_path)
+    (tmp_path / "range_toggle_rest_narrow.txt").unlink()
+    assert run_post(tmp_path).returncode != 0
+
+    toggle_run(tmp_path)
+    path = tmp_path / "range_toggle_taps.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100][:40]
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "columns" in result.stderr
+
+    # A run that ends before the references settle gives no count
+    toggle_run(tmp_path, lowered=41.875e-9, stop=60e-9)
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "do not settle" in result.stderr
+
+    # RANGE that never falls
+    toggle_run(tmp_path, lowered=200e-9)
+    assert "RANGE must rise once" in run_post(tmp_path).stderr
