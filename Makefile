@@ -2,8 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/blotherm.toml
+CROSSINGS := design/crossings.toml
+CROSSING_CORNERS := ss_cold,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high
 
-.PHONY: all setup netlists encoder tables test signoff sine review clean
+.PHONY: all setup netlists encoder tables test signoff sine review crossings clean
 
 all: netlists
 
@@ -43,6 +45,18 @@ review: all
 	signoff sim $(CONFIG) mux_resistance --corner ff_hot --at vdd=1.62
 	signoff sim $(CONFIG) preamp_ac --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) slice_headroom --corner tt,ss_cold --schematic
+	signoff sim $(CONFIG) clock_skew --corner tt,ss_cold,ff_hot -j 2
+	signoff sim $(CONFIG) clock_skew --corner tt --samples 30 -j 2 --out build/signoff/blotherm.sim.clock_skew_mismatch
+
+# The shortest bench of each block at the crossings of the specification's ranges, outside CI
+# latch_tau runs last, so that a missing or failing latch bench holds up none of the others.
+crossings: all
+	signoff sim $(CROSSINGS) mux_resistance --corner $(CROSSING_CORNERS) -j 2
+	signoff sim $(CROSSINGS) preamp_ac --corner $(CROSSING_CORNERS) -j 2
+	signoff sim $(CROSSINGS) clock_skew --corner $(CROSSING_CORNERS) -j 2
+	signoff sim $(CROSSINGS) latency --corner $(CROSSING_CORNERS) --at fullscale=1.2,0.6 -j 2
+	signoff sim $(CROSSINGS) kickback --corner $(CROSSING_CORNERS) --at fullscale=1.2,0.6 -j 2
+	signoff sim $(CROSSINGS) latch_tau --corner $(CROSSING_CORNERS) -j 2
 
 clean:
 	rm -rf build

@@ -13,6 +13,12 @@ CORNERS = {
     "tt": "tt_025C_1v80",
     "ss_cold": "ss_n40C_1v60",
     "ff_hot": "ff_n40C_1v95",
+    # crossings of design/crossings.toml, which move no passive inside the cells
+    # The kit has no ff library at 1.62 V. ff_hot_1v62 takes the one at 1.56 V, which is 12% slower than the one
+    # at 1.65 V, while temperature moves the ff libraries by 1% at that supply.
+    "ff_hot_1v62": "ff_n40C_1v56",
+    "ss_cold_passives_low": "ss_n40C_1v60",
+    "ff_hot_passives_high": "ff_n40C_1v95",
 }
 NUMBER = r"\d+(?:\.\d+)?(?:[eE][+-]?\d+)?"
 LOAD_PF = 0.020
@@ -140,7 +146,7 @@ def measure(corner, netlist, slew, top="encoder"):
 
 def main():
     parser = argparse.ArgumentParser(description="Worst input-to-output delay of the synthesised encoder.")
-    parser.add_argument("corner", help="tt, ss_cold or ff_hot")
+    parser.add_argument("corner", help=", ".join(CORNERS))
     parser.add_argument("--slew", type=float, default=0.10, help="input transition in ns (0.10)")
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "encoder", "encoder_synth.v"))
     parser.add_argument("--top", default="encoder")

@@ -333,6 +333,18 @@ def test_delay_corners_order():
     assert delays["ff_hot"] < delays["tt"] < delays["ss_cold"]
 
 
+def test_delay_crossing_corners():
+    need_build()
+    delays = {}
+    for corner in ("ff_hot", "ff_hot_1v62", "ss_cold", "ss_cold_passives_low", "ff_hot_passives_high"):
+        result = run_delay(corner)
+        assert result.returncode == 0, result.stderr
+        delays[corner] = float(figures(result.stdout)["encoder_delay_ns"])
+        print(f"delay: {corner} {delays[corner]:.4f} ns")
+    assert delays["ff_hot"] == delays["ff_hot_passives_high"] < delays["ff_hot_1v62"] < delays["ss_cold"]
+    assert delays["ss_cold_passives_low"] == delays["ss_cold"]
+
+
 @pytest.mark.parametrize("case", ["missing", "garbled", "corner"])
 def test_delay_bad_input_fails(tmp_path, case):
     netlist = tmp_path / "encoder.v"
