@@ -49,6 +49,7 @@ estimated wire loads, and the encoder runs in ngspice through d_cosim with Veril
 | INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.293 LSB | tt | schematic |
 | Offset sigma of one slice, 30 mismatch samples | at most 4.4 mV | 3.30 mV | tt | schematic |
 | Ladder taps from rest before the next edge | at most 0.1 LSB | 0.082 LSB | ss_cold, 0.6 V range | schematic |
+| Sampling edges after a RANGE change until every reference is within 0.1 LSB of rest | at most 10 | 9 (7 at tt, 6 at ff_hot) | ss_cold, RANGE 0 to 1 | schematic |
 | Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.21 mW | tt | schematic, encoder as kit cells |
 | DNL stretch goal | at most 0.25 LSB | 0.388 LSB, missed | tt | schematic |
 | SNDR, model agreement, encoder bench and reset, flow | see the specification | not built yet | | listed in `signoff/pending` |
@@ -57,6 +58,11 @@ The latency row adds the encoder's OpenSTA delay at the same corner (0.45 ns at 
 ss_n40C_1v60 and 0.29 ns at ff_n40C_1v95 with 5% derate into 20 fF), driven by the SR latch's measured output
 slew, to the transistor delay from the clock pin to both SR rails. The encoder is not routed yet, so its
 wires are not in that figure.
+
+The RANGE toggle row was added after that run, and its figures come from `signoff sim signoff/blotherm.toml
+range_toggle` at each corner on commit dca14c7. The row is judged at ss_cold only. RANGE changes 150 ps before
+a sampling edge, which counts as the first edge after the change, and the rest values are operating points of
+the whole circuit on each range with the clock stopped.
 
 ![Codes of the 117.5 MHz sine at tt](doc/sine_tt.png)
 
@@ -68,7 +74,7 @@ sampling delay (schematic).
 `signoff/pending` lists every row, block and planted fault of the specification that is not built or not met
 yet, with its reason, and `make test` prints it. Not built yet: the Python model and SNDR, the agreement
 bench, the encoder's self-checking testbench, reset test and OpenROAD flow, the drawn and extracted slice,
-the RANGE toggle bench, and three of the four planted faults. The one planted fault so far crosses the inputs
+and three of the four planted faults. The one planted fault so far crosses the inputs
 of the SR latch's NAND stacks (`tests/faults/crossed_sr_inputs.patch`), and the latency bench catches it.
 
 ## Known simulator limitation
@@ -102,6 +108,8 @@ make test
 
 Both commands install the Python packages that they import (pytest, matplotlib) and build the encoder from
 source first. `make review` repeats the design review runs, and `make tables` rebuilds the sizing tables.
+`make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, which
+are corners of their own in `design/crossings.toml`, so CI never runs them.
 
 ## Repository
 
