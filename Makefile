@@ -1,11 +1,14 @@
 # Blotherm build, test and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/blotherm.toml
 CROSSINGS := design/crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high
 
-.PHONY: all setup netlists encoder tables test signoff sine review crossings clean
+.PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review crossings clean
 
 all: netlists
 
@@ -24,15 +27,25 @@ encoder:
 tables:
 	$(PYTHON) design/tables.py
 
-# Unit tests, then the whole sign-off run and the pending list
-test: setup all
+# The drawn comparator slice, build/layout/slice.gds
+layout:
+	$(MAGIC) layout/slice.tcl </dev/null
+
+# Plot of the drawn slice, doc/slice_layout.png
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png
+
+# Unit tests, then the whole sign-off runs and the pending list
+test: setup all layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/slice.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
+	signoff run signoff/slice.toml
 
 # The 117.5 MHz sine at typical, both ranges, with its codes and plot
 sine: setup all
@@ -49,14 +62,13 @@ review: all
 	signoff sim $(CONFIG) clock_skew --corner tt --samples 30 -j 2 --out build/signoff/blotherm.sim.clock_skew_mismatch
 
 # The shortest bench of each block at the crossings of the specification's ranges, outside CI
-# latch_tau runs last, so that a missing or failing latch bench holds up none of the others.
+# The latency bench gives the latch time constant of the latch_tau row too.
 crossings: all
 	signoff sim $(CROSSINGS) mux_resistance --corner $(CROSSING_CORNERS) -j 2
 	signoff sim $(CROSSINGS) preamp_ac --corner $(CROSSING_CORNERS) -j 2
 	signoff sim $(CROSSINGS) clock_skew --corner $(CROSSING_CORNERS) -j 2
 	signoff sim $(CROSSINGS) latency --corner $(CROSSING_CORNERS) --at fullscale=1.2,0.6 -j 2
 	signoff sim $(CROSSINGS) kickback --corner $(CROSSING_CORNERS) --at fullscale=1.2,0.6 -j 2
-	signoff sim $(CROSSINGS) latch_tau --corner $(CROSSING_CORNERS) -j 2
 
 clean:
 	rm -rf build
