@@ -5,8 +5,10 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/blotherm.toml
+CROSSINGS := design/crossings.toml
+CROSSING_CORNERS := ss_cold,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high
 
-.PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review clean
+.PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review crossings clean
 
 all: netlists
 
@@ -56,6 +58,17 @@ review: all
 	signoff sim $(CONFIG) mux_resistance --corner ff_hot --at vdd=1.62
 	signoff sim $(CONFIG) preamp_ac --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) slice_headroom --corner tt,ss_cold --schematic
+	signoff sim $(CONFIG) clock_skew --corner tt,ss_cold,ff_hot -j 2
+	signoff sim $(CONFIG) clock_skew --corner tt --samples 30 -j 2 --out build/signoff/blotherm.sim.clock_skew_mismatch
+
+# The shortest bench of each block at the crossings of the specification's ranges, outside CI
+# The latency bench gives the latch time constant of the latch_tau row too.
+crossings: all
+	signoff sim $(CROSSINGS) mux_resistance --corner $(CROSSING_CORNERS) -j 2
+	signoff sim $(CROSSINGS) preamp_ac --corner $(CROSSING_CORNERS) -j 2
+	signoff sim $(CROSSINGS) clock_skew --corner $(CROSSING_CORNERS) -j 2
+	signoff sim $(CROSSINGS) latency --corner $(CROSSING_CORNERS) --at fullscale=1.2,0.6 -j 2
+	signoff sim $(CROSSINGS) kickback --corner $(CROSSING_CORNERS) --at fullscale=1.2,0.6 -j 2
 
 clean:
 	rm -rf build
