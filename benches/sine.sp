@@ -30,14 +30,14 @@ rinp inp_source vinp 100
 vinn inn_source 0 sin({common} {-amplitude/2} {frequency})
 rinn inn_source vinn 100
 
-* quantizer, and the encoder retimed on the falling edge
+* quantizer, and the encoder registered on the DAC strobe
 xcore vdd 0 vinp vinn vreft vrefb ibias range clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 blotherm
-xencoder clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 d0 d1 d2 d3 encoder_cosim
+xencoder strobe t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 d0 d1 d2 d3 encoder_cosim
 
 .control
 set num_threads=1
-save v(d0) v(d1) v(d2) v(d3)
-tran 10p 413n
-wrdata sine_codes.txt v(d3) v(d2) v(d1) v(d0)
+save v(d0) v(d1) v(d2) v(d3) v(strobe)
+tran 50p 413n
+wrdata sine_codes.txt v(d3) v(d2) v(d1) v(d0) v(strobe)
 .endc
 .end

@@ -78,3 +78,77 @@ capacitance behind the range mux. The step bench then gives at most 0.082 LSB (s
 half-rate sine 0.083 LSB. The added capacitance slows a RANGE change, whose time constant is estimated at
 2.4 ns at ss_cold (1.4 kohm of mux and about 1.6 kohm of ladder on 0.8 pF). That is within the 10 cycles
 allowed, but no RANGE toggle bench has been run yet.
+
+Slow regeneration at ss_cold
+----------------------------
+
+The design review of the first landing measured a latch time constant of about 135 ps at ss_cold, so a
+slice within 0.16 mV of its threshold had not decided when the encoder had to start. ON and OP hang near
+0.69 V at the metastable point at ss_cold, where the standard cross-coupled devices are barely on
+(``nfet_01v8`` needs 0.91 V and ``pfet_01v8`` 1.05 V at gm/ID of 10 in the sizing tables), and they also
+carried the 3 um gates of the NAND SR latch. A first fix with matched buffers but standard devices still gave
+104 ps. The cross-coupled pair is now ``nfet_01v8_lvt`` at L 0.15 um and ``pfet_01v8_lvt`` at L 0.35 um (its
+shortest model), and ON and OP drive only 1 um buffers, which gives 29.3 ps at ss_cold on the schematic
+(``latency``, 0.6 V range).
+
+Latch memory of its last decision
+---------------------------------
+
+The threshold search of the first landing started each step from a fresh operating point, so it could not
+see that the NAND SR latch loaded ON and OP differently in its two states. Searched after a preset decision,
+the thresholds moved by 1.3 mV at tt and 4.15 mV at ff_hot towards the last decision. The buffers of the
+previous note give ON and OP the same load in either state, and the search now presets the previous
+decision both ways and judges the worse. At ss_cold the metastability bench now finds 0.9 mV at slices 4 and 12
+and 0.58 mV at slice 8 on the schematic.
+
+Drawn wiring made the latch too slow
+------------------------------------
+
+The first drawn slice carried 7.5 fF of wiring on each of ON and OP and about 15 fF on each of OUTP and OUTN.
+Extracted, the latch's time constant was 43.5 ps at ss_cold against the 40 ps row, and the latency 1.822 ns
+on the 0.6 V range. The rail latch, whose second rail waited for the first, was replaced by push-pull
+drivers that move both rails at once, the lvt pair was widened to 4 um so that the wiring adds less than a
+fifth to its capacitance, and the clock tree's inverters were doubled (insertion delay 301 to 164 ps at
+ss_cold). The schematic then gives 1.455 ns and 29.3 ps at ss_cold.
+
+Ladder resistor refused by Magic
+--------------------------------
+
+Magic's sky130 rules flagged the 0.5 um ``res_high_po`` ladder segments under P+ poly rule poly.1a, while
+KLayout's deck passed them. The segments were lengthened to 0.52 um (202 ohm), which both decks accept.
+
+Slices above 9 lost their wires in the threshold search
+-------------------------------------------------------
+
+``benches/thresholds.py`` cuts the core netlist down to the slices that it searches. Its pattern for a
+slice's wire resistors matched ``xslice1`` as the prefix of ``xslice10`` to ``xslice15``, so searching slice 1
+dropped the reference wires of those six slices, which then floated. The pattern now ends at the slice number.
+
+Preset edge failures read as a crash
+------------------------------------
+
+With the planted fault ``crossed_set_reset``, the latency bench's preset edges could not force a decision,
+and the bench stopped with an error. signoff counts a crash as no catch, so the fault seemed to pass. The
+latency search now reports a failed preset as a search problem and goes on, so the fault shows as a
+failing latency (4.46 ns) rather than a crash.
+
+ngspice measurements in control loops
+-------------------------------------
+
+Inside a ``.control`` loop, ``meas`` cannot take ``par()`` expressions, and a ``meas ... at=`` at the very end
+of a transient is outside its interval and fails. The benches compute such values into vectors first and
+read rails only at times inside the run.
+
+Stale d_cosim library
+---------------------
+
+After the d_cosim wrapper was changed to register D on the DAC strobe, a sine run read codes up to 14 LSB off,
+because it loaded the library built from the previous wrapper. The benches take the library from
+``build/encoder``, and every make target that runs a bench depends on ``all``, which rebuilds it.
+
+Kit-cell encoder without its cells
+----------------------------------
+
+The first metastability run stopped at once, because the synthesised encoder's SPICE netlist instantiates
+``sky130_fd_sc_hd`` cells and a command bench gets no kit cells from signoff. The bench now includes the
+kit's ``sky130_fd_sc_hd.spice`` itself.

@@ -14,9 +14,10 @@ module encoder_cosim (
     .d  (code)
   );
 
-  // Retime D on the falling edge of CLK (tin[30]), as the feedback DAC does.
-  // Outputs that move only on this edge also avoid a d_cosim fault, which drops
-  // an output's change when another output changes later in the same step.
-  always_ff @(negedge tin[30]) d <= code;
+  // Register D on the strobe (tin[30]), which the bench raises at the DAC's edge less the
+  // encoder's delay at its corner, so D holds the code that the DAC latches at 2.0 ns.
+  // Outputs that move only on this edge also avoid a d_cosim fault, which drops an
+  // output's change when another output changes later in the same step.
+  always_ff @(posedge tin[30]) d <= code;
 
 endmodule

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import latency, thresholds
+from benches import latency, metastability, thresholds
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = (ROOT / "cells" / "blotherm.spice").read_text()
@@ -99,3 +99,20 @@ def test_time_constant_has_a_known_answer_and_takes_the_slower_polarity():
 def test_time_constant_needs_both_overdrives():
     with pytest.raises(KeyError):
         latency.time_constant({(1e-3, 1): 400e-12, (1e-3, 0): 400e-12})
+
+
+# Metastability codes
+
+def test_codes_are_read_from_settled_bits_only():
+    log = "code 8 0 1.000e-06 1.8 0 0 0\ncode 8 1 -1.000e-06 0 1.8 1.8 1.8\ncode 4 0 1.000e-04 0 0.9 0 0\n"
+    assert metastability.read_codes(log, 1.8) == [(8, 0, 1e-6, 8), (8, 1, -1e-6, 7), (4, 0, 1e-4, None)]
+
+
+def test_a_code_beside_the_threshold_is_no_miss_and_far_or_unsettled_codes_are():
+    found = [(8, 0, 1e-6, 8), (8, 0, 1e-6, 7), (8, 1, -1e-6, 7), (8, 1, -1e-6, 8),
+             (8, 0, 1e-6, 15), (8, 1, -1e-6, 5), (4, 0, 1e-3, None), (12, 1, 1e-5, 13)]
+    assert metastability.misses(found) == [(8, 0, 1e-6, 15), (8, 1, -1e-6, 5), (4, 0, 1e-3, None)]
+
+
+def test_a_missing_code_line_reads_nothing():
+    assert metastability.read_codes("code 8 0 1e-6 1.8 0 0\n", 1.8) == []

@@ -34,7 +34,7 @@ X13 t13 tb13 comparator_rails s0=0 s1=0 s2=0 s3=1 s4=0 s5=0
 X14 t14 tb14 comparator_rails s0=0 s1=0 s2=0 s3=1 s4=0 s5=0
 X15 t15 tb15 comparator_rails s0=0 s1=0 s2=0 s3=1 s4=0 s5=0
 
-* Clock, falling 2 ns before each code changes, so D takes the code of its window
+* Strobe, rising 3 ns into each code window, so D takes the code of its window
 Vclk clk 0 PULSE(0 {vdd} 3n 50p 50p 5n 10n)
 
 * Bridges and the encoder.
