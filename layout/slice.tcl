@@ -134,6 +134,13 @@ proc gate_via {x pad_y side} {
     return $y
 }
 
+# Place via1 with both metals stretched along y, for strips closer than a via pad
+proc via1_tall {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
 # Join a metal2 lane to a metal3 spine, or a metal1 strip to both
 proc spine {x y} {
     kit_via via2 $x $y 0.28
@@ -334,27 +341,27 @@ via1 $refp_x 38.8
 gate_to_strap [lindex $i_gate 0] $bottom_pad -1 $tail1_y
 gate_to_strap [lindex $i_gate 9] $bottom_pad -1 $tail1_y
 
-# Outputs: both straps start at the OUTP line beside the tails and end on
-# their loads, so their lengths differ by one load pitch only
+# Outputs: straps from the drains to the loads, and drops to the latch below
 set loads_x 46.4
 set loads_y 28.0
 set load_x {}
 foreach k {0 1 2 3} {
     lappend load_x [expr {$loads_x + ($k - 1.5) * 1.89}]
 }
-set latch_x 32.525
-set outp_x 24.5
-set outn_x [expr {2 * $latch_x - $outp_x}]
+set outp_x [lindex $i_diff 2]
+set outn_x [lindex $i_diff 4]
+set latch_x [expr {($outp_x + $outn_x) / 2.0}]
 hwire metal2 $outp_y $outp_x [lindex $load_x 1]
-hwire metal2 $outn_y $outp_x [lindex $load_x 2]
+hwire metal2 $outn_y $outn_x [lindex $load_x 2]
 foreach k {2 8} {
     via1 [lindex $i_diff $k] $outp_y
 }
 foreach k {4 6} {
     via1 [lindex $i_diff $k] $outn_y
 }
-via1 $outp_x $outp_y
-via1 $outn_x $outn_y
+set drop_y [expr {$pre_y - $input_w / 2.0 + 0.35}]
+up $outp_x $drop_y
+up $outn_x $drop_y
 
 # Loads, 1.41 x 48 um with a dummy on each side; OUTP and OUTN at the top
 set loads_cell [device sky130_fd_pr__res_high_po_1p41 {l 48 nx 4 viagl 100 viagr 100} $loads_x $loads_y]
@@ -384,16 +391,19 @@ via1 [ring $loads_x -$loads_half] 1.9
 # Latch device sizes, as in cells/strongarm.spice; a resize is an edit here.
 # w is the width of one finger, so the tail and the input pair are two fingers.
 set latch {
-    tail      {w 2 l 0.15 nf 2}
-    input     {w 4 l 0.15 nf 2}
-    cross_n   {w 2 l 0.15}
-    cross_p   {w 2 l 0.35}
-    reset     {w 1 l 0.15}
-    buffer_n  {w 1 l 0.15}
-    buffer_p  {w 2 l 0.15}
-    rail_p    {w 4 l 0.15}
-    rail_n    {w 2 l 0.15}
-    rail_pull {w 5 l 0.15}
+    tail       {w 2 l 0.15 nf 2}
+    input      {w 4 l 0.15 nf 2}
+    cross_n    {w 4 l 0.15}
+    cross_p    {w 4 l 0.35}
+    reset      {w 1 l 0.15}
+    buffer_n   {w 1 l 0.15}
+    buffer_p   {w 2 l 0.15}
+    inverter_n {w 1 l 0.15}
+    inverter_p {w 2 l 0.15}
+    rail_up    {w 8 l 0.15}
+    rail_down  {w 4 l 0.15}
+    keeper_n   {w 0.42 l 0.15}
+    keeper_p   {w 0.42 l 0.15}
 }
 
 proc size {name key} {
@@ -401,7 +411,7 @@ proc size {name key} {
     return [dict get $latch $name $key]
 }
 
-# Generate one latch cell; single fingers keep only the gate contact in use
+# Generate one latch cell with its gate contact on the top, the bottom or both
 proc latch_cell {generator name {contact ""} {ring ""}} {
     global latch
     set parameters [dict get $latch $name]
@@ -419,6 +429,9 @@ proc latch_cell {generator name {contact ""} {ring ""}} {
 # A single finger with one gate contact is drawn off the cell centre, towards
 # the side without a contact; return that offset so the channel can be placed
 proc offset {type contact} {
+    if {$contact == ""} {
+        return 0.0
+    }
     set gap [expr {$type == "pfet" ? 0.32 : 0.275}]
     set shift [expr {($gap + 0.035) / 2.0}]
     return [expr {$contact == "bottom" ? $shift : -$shift}]
@@ -428,287 +441,384 @@ proc place_finger {cell type contact x y {orientation 0}} {
     place $cell $x [expr {$y - [offset $type $contact]}] $orientation
 }
 
+# Distance from the channel centre of a placed finger to its cell edge above (1) or below (-1)
+proc reach {cell type contact side} {
+    return [expr {[lindex [half $cell] 1] - $side * [offset $type $contact]}]
+}
+
 # Mirror a left-half x about the latch axis
 proc mirror {x} {
     global latch_x
     return [expr {2 * $latch_x - $x}]
 }
 
-# Strip centres of a single finger, outer side first (left half)
-proc strips {x length} {
-    set offset [expr {$length / 2.0 + 0.145}]
-    return [list [expr {$x - $offset}] [expr {$x + $offset}]]
+# Join two gate contacts of one column, which face each other across a gap
+proc gate_link {x1 y1 x2 y2} {
+    rect metal1 [expr {min($x1, $x2) - 0.155}] [expr {min($y1, $y2) - 0.115}] \
+        [expr {max($x1, $x2) + 0.155}] [expr {max($y1, $y2) + 0.115}]
 }
 
-# Spines on metal3
-set dn_x 29.2
-set on_x 31.6
-set set_x 30.62
-set op_x [mirror $on_x]
-set dp_x [mirror $dn_x]
-set reset_x [mirror $set_x]
-
-# Latch rows, from the input pair down to the buffers
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set input_cell [latch_cell $nfet input]
 set tail_cell [latch_cell $nfet tail]
-set cross_n_left [latch_cell sky130_fd_pr__nfet_01v8_lvt cross_n bottom]
-set cross_n_right [latch_cell sky130_fd_pr__nfet_01v8_lvt cross_n top]
-set cross_p_left [latch_cell sky130_fd_pr__pfet_01v8_lvt cross_p bottom viagl]
-set cross_p_right [latch_cell sky130_fd_pr__pfet_01v8_lvt cross_p top viagl]
-set reset_cell [latch_cell $pfet reset bottom viagl]
-set buffer_p_cell [latch_cell $pfet buffer_p top viagl]
+set cross_n_cell [latch_cell sky130_fd_pr__nfet_01v8_lvt cross_n bottom]
+set cross_p_cell [latch_cell sky130_fd_pr__pfet_01v8_lvt cross_p top viagl]
+# The reset rings have no metal1, because the clock lane crosses them; their
+# well is tied through the cross and buffer rings.
+set reset_cell [latch_cell $pfet reset bottom]
+set buffer_p_cell [latch_cell $pfet buffer_p "" viagl]
 set buffer_n_cell [latch_cell $nfet buffer_n top]
 
-set y1 33.5
-set y2 [expr {$y1 - [lindex [half $input_cell] 1] - 1.2 - [lindex [half $cross_n_left] 1]}]
-set y3 [expr {$y2 - [lindex [half $cross_n_left] 1] - 0.9 - [lindex [half $cross_p_left] 1]}]
-set y4 [expr {$y3 - [lindex [half $cross_p_left] 1] - 0.3 - [lindex [half $reset_cell] 1]}]
-set y5 [expr {$y4 - [lindex [half $reset_cell] 1] - 0.3 - [lindex [half $buffer_p_cell] 1]}]
-set y6 [expr {$y5 - [lindex [half $buffer_p_cell] 1] - 0.9 - [lindex [half $buffer_n_cell] 1]}]
-set column_x 30.4
-
-# Input pair and tail: TAIL in the middle, DN and DP on the pair's centre strips
-set input_x [expr {$latch_x - [lindex [half $tail_cell] 0] - [lindex [half $input_cell] 0]}]
-place $input_cell $input_x $y1
-place $input_cell [mirror $input_x] $y1 h
-place $tail_cell $latch_x $y1
+# Latch rows under the preamplifier, from the input pair down to the buffers
+# The input row sits as high as the REFP and REFN gate tracks above it allow,
+# counting the via2 on its upper gate lane, which keeps the OUTP and OUTN drops short.
 set w [size input w]
-set in_diff [diffusions $input_x 2 0.15]
-set in_gate [fingers $input_x 2 0.15]
+set y1 [expr {38.8 - 0.2 - 0.14 - 0.2 - [pad 0 $w 1 nfet] - 0.1}]
+set y2 [expr {$y1 - [lindex [half $input_cell] 1] - 0.3 - [reach $cross_n_cell nfet bottom 1]}]
+set cross_gap 1.8
+set y3 [expr {[pad $y2 [size cross_n w] -1 nfet] - $cross_gap - [size cross_p w] / 2.0 - 0.32}]
+set y4 [expr {$y3 - [reach $cross_p_cell pfet top -1] - 0.3 - [reach $reset_cell pfet bottom 1]}]
+set y5 [expr {$y4 - [reach $reset_cell pfet bottom -1] - 0.3 - [reach $buffer_p_cell pfet "" 1]}]
+set y6 [expr {$y5 - [reach $buffer_p_cell pfet "" -1] - 0.45 - [reach $buffer_n_cell nfet top 1]}]
+
+# Columns: cross pair, reset of ON, buffer; reset of DN outside it
+set pair_x [expr {$latch_x - [lindex [half $tail_cell] 0] - [lindex [half $input_cell] 0]}]
+set column_x [expr {$pair_x + 0.22}]
+set reset_dn_x [expr {$column_x - 2 * [lindex [half $reset_cell] 0]}]
+set on_x [expr {$column_x + 0.22}]
+set dn_x [expr {$reset_dn_x + 0.22}]
+
+# Input pair and tail: TAIL on the outer strips and the tail's middle, DN in the middle
+place $input_cell $pair_x $y1
+place $input_cell [mirror $pair_x] $y1 h
+place $tail_cell $latch_x $y1
+set in_diff [diffusions $pair_x 2 0.15]
+set in_gate [fingers $pair_x 2 0.15]
 set tail_diff [diffusions $latch_x 2 0.15]
 set tail_gate [fingers $latch_x 2 0.15]
-hwire metal2 [expr {$y1 - 0.6}] [lindex $in_diff 0] [mirror [lindex $in_diff 0]]
-foreach x [list [lindex $in_diff 0] [lindex $in_diff 2] [lindex $tail_diff 1]] {
-    via1 $x [expr {$y1 - 0.6}]
-    via1 [mirror $x] [expr {$y1 - 0.6}]
+set tail_y [expr {$y1 - 0.6}]
+hwire metal2 $tail_y [lindex $in_diff 0] [mirror [lindex $in_diff 0]]
+foreach x [list [lindex $in_diff 0] [lindex $in_diff 2]] {
+    via1 $x $tail_y
+    via1 [mirror $x] $tail_y
 }
-hwire metal2 [expr {$y1 + 0.6}] $vss_x [lindex $tail_diff 2]
-via1 $vss_x [expr {$y1 + 0.6}]
-via1 [lindex $tail_diff 0] [expr {$y1 + 0.6}]
-via1 [lindex $tail_diff 2] [expr {$y1 + 0.6}]
+via1 $latch_x $tail_y
+set vss_lane [expr {$y1 + 0.6}]
+hwire metal2 $vss_lane $vss_x [lindex $tail_diff 2]
+foreach x [list $vss_x [lindex $tail_diff 0] [lindex $tail_diff 2]] {
+    via1 $x $vss_lane
+}
 hwire metal2 $y1 $dn_x [lindex $in_diff 1] 0.26
-hwire metal2 $y1 [mirror [lindex $in_diff 1]] $dp_x 0.26
+hwire metal2 $y1 [mirror [lindex $in_diff 1]] [mirror $dn_x] 0.26
 via1 [lindex $in_diff 1] $y1
 via1 [mirror [lindex $in_diff 1]] $y1
 spine $dn_x $y1
-spine $dp_x $y1
+spine [mirror $dn_x] $y1
 
-# Input gates: the first finger has its contact below, the second above
+# Input gates from the OUTP and OUTN drops; the first finger has its contact below
+set lanes {}
 foreach {k side} {0 -1 1 1} {
     set lane [gate_via [lindex $in_gate $k] [pad $y1 $w $side nfet] $side]
     gate_via [mirror [lindex $in_gate $k]] [pad $y1 $w $side nfet] $side
-    hwire metal2 $lane $outp_x [lindex $in_gate $k] 0.26
-    hwire metal2 $lane [mirror [lindex $in_gate $k]] $outn_x 0.26
-    via1 $outp_x $lane
-    via1 $outn_x $lane
+    hwire metal2 $lane [lindex $in_gate $k] $outp_x 0.26
+    hwire metal2 $lane $outn_x [mirror [lindex $in_gate $k]] 0.26
+    spine $outp_x $lane
+    spine $outn_x $lane
+    lappend lanes $lane
 }
-set input_bottom [expr {[pad $y1 $w -1 nfet] - 0.1}]
-vwire metal1 $outp_x [expr {$input_bottom - 0.2}] [expr {$outp_y + 0.2}] 0.3
-vwire metal1 $outn_x [expr {$input_bottom - 0.2}] [expr {$outn_y + 0.2}] 0.3
+vwire metal3 $outp_x [expr {[lindex $lanes 0] - 0.15}] [expr {$drop_y + 0.15}] 0.3
+vwire metal3 $outn_x [expr {[lindex $lanes 0] - 0.15}] [expr {$drop_y + 0.15}] 0.3
 
 # Clock to both tail fingers through the spine on the axis
+set clock_top 0
 foreach {k side} {0 -1 1 1} {
     set lane [gate_via [lindex $tail_gate $k] [pad $y1 [size tail w] $side nfet] $side]
     hwire metal2 $lane [lindex $tail_gate $k] $latch_x 0.26
     spine $latch_x $lane
+    set clock_top [expr {max($clock_top, $lane)}]
 }
 set clock_y 29.85
 hwire metal2 $clock_y 0 $latch_x 0.3
 spine $latch_x $clock_y
 
-# Cross-coupled nmos: DN outside, ON inside; gates cross over the axis
+# Cross-coupled pair: each column is one inverter, nmos above pmos, with
+# the gate contacts facing each other across the gap and ON on the inner strips
 set w [size cross_n w]
-place_finger $cross_n_left nfet bottom $column_x $y2
-place_finger $cross_n_right nfet top [mirror $column_x] $y2 h
-lassign [strips $column_x 0.15] outer inner
-foreach {x spine lane} [list $outer $dn_x 0.5 $inner $on_x -0.5] {
-    set y [expr {$y2 + $lane}]
-    hwire metal2 $y $x $spine 0.26
-    hwire metal2 $y [mirror $x] [mirror $spine] 0.26
-    via1 $x $y
-    via1 [mirror $x] $y
-    spine $spine $y
-    spine [mirror $spine] $y
+set p_x [expr {$column_x - 0.1}]
+place_finger $cross_n_cell nfet bottom $column_x $y2
+place_finger $cross_n_cell nfet bottom [mirror $column_x] $y2 h
+place_finger $cross_p_cell pfet top $p_x $y3
+place_finger $cross_p_cell pfet top [mirror $p_x] $y3 h
+set n_pad [pad $y2 $w -1 nfet]
+set p_pad [pad $y3 [size cross_p w] 1 pfet]
+gate_link $column_x $n_pad $p_x $p_pad
+gate_link [mirror $column_x] $n_pad [mirror $p_x] $p_pad
+set n_end [expr {$y2 - $w / 2.0 + 0.25}]
+set p_end [expr {$y3 + [size cross_p w] / 2.0 - 0.25}]
+foreach x [list $on_x [mirror $on_x]] {
+    via1 $x $n_end
+    via1 $x $p_end
+    vwire metal2 $x $p_end $n_end 0.26
 }
-set lane [gate_via $column_x [pad $y2 $w -1 nfet] -1]
-hwire metal2 $lane $column_x $op_x 0.26
-spine $op_x $lane
-set lane [gate_via [mirror $column_x] [pad $y2 $w 1 nfet] 1]
-hwire metal2 $lane $on_x [mirror $column_x] 0.26
-spine $on_x $lane
 
-# Cross-coupled pmos: VDD outside, ON inside
-set w [size cross_p w]
-place_finger $cross_p_left pfet bottom $column_x $y3
-place_finger $cross_p_right pfet top [mirror $column_x] $y3 h
-lassign [strips $column_x 0.35] outer inner
-set vdd_lane [expr {$y3 + 0.5}]
-hwire metal2 $vdd_lane $vdd_x [mirror $outer]
+# Cross the gates over the axis: ON to the right column, OP to the left one
+# The two crossings need separate heights, so OP sits one track lower.
+set on_lane [expr {$n_pad - 0.6}]
+set op_lane [expr {$on_lane - 0.6}]
+set jog_x [expr {$on_x + 0.38}]
+hwire metal2 $on_lane $on_x $jog_x 0.26
+via1 $jog_x $on_lane
+hwire metal1 $on_lane $jog_x [mirror $column_x] 0.26
+hwire metal2 $op_lane [mirror $jog_x] [mirror $on_x] 0.26
+via1 [mirror $jog_x] $op_lane
+hwire metal1 $op_lane $column_x [mirror $jog_x] 0.26
+
+# DN from the cross nmos source to its spine
+set dn_lane [expr {$y2 + 1.0}]
+hwire metal2 $dn_lane $dn_x [expr {$column_x - 0.22}] 0.26
+hwire metal2 $dn_lane [mirror [expr {$column_x - 0.22}]] [mirror $dn_x] 0.26
+via1 [expr {$column_x - 0.22}] $dn_lane
+via1 [mirror [expr {$column_x - 0.22}]] $dn_lane
+spine $dn_x $dn_lane
+spine [mirror $dn_x] $dn_lane
+
+# VDD to the cross pmos sources and rings
+set vdd_lane [expr {$y3 - 0.5}]
+set p_ring [ring $p_x -[lindex [half $cross_p_cell] 0]]
+hwire metal2 $vdd_lane $vdd_x [mirror $p_ring]
 via1 $vdd_x $vdd_lane
-foreach x [list $outer [ring $column_x -[lindex [half $cross_p_left] 0]]] {
+foreach x [list $p_ring [expr {$p_x - 0.32}]] {
     via1 $x $vdd_lane
     via1 [mirror $x] $vdd_lane
 }
-set y [expr {$y3 - 0.5}]
-hwire metal2 $y $inner $on_x 0.26
-hwire metal2 $y $op_x [mirror $inner] 0.26
-via1 $inner $y
-via1 [mirror $inner] $y
-spine $on_x $y
-spine $op_x $y
-set lane [gate_via $column_x [pad $y3 $w -1 pfet] -1]
-hwire metal2 $lane $column_x $op_x 0.26
-spine $op_x $lane
-set lane [gate_via [mirror $column_x] [pad $y3 $w 1 pfet] 1]
-hwire metal2 $lane $on_x [mirror $column_x] 0.26
-spine $on_x $lane
 
-# Reset switches: ON and DN on the inner strips, VDD outside
+# Reset switches: ON straight down from the cross pmos, DN onto its spine
 set w [size reset w]
-set reset_width [expr {2 * [lindex [half $reset_cell] 0]}]
-set reset_on_x $column_x
-set reset_dn_x [expr {$column_x - $reset_width}]
-foreach x [list $reset_on_x $reset_dn_x] {
+foreach x [list $column_x $reset_dn_x] {
     place_finger $reset_cell pfet bottom $x $y4
     place_finger $reset_cell pfet bottom [mirror $x] $y4 h
 }
-set drain_lane [expr {$y4 + 0.25}]
-set vdd_lane [expr {$y4 - 0.25}]
-hwire metal2 $vdd_lane $vdd_x [mirror [ring $reset_dn_x -[lindex [half $reset_cell] 0]]] 0.26
+vwire metal1 $on_x [expr {$y4 + $w / 2.0 - 0.05}] [expr {$y3 - [size cross_p w] / 2.0 + 0.05}] 0.23
+vwire metal1 [mirror $on_x] [expr {$y4 + $w / 2.0 - 0.05}] [expr {$y3 - [size cross_p w] / 2.0 + 0.05}] 0.23
+set vdd_lane [expr {$y4 + 0.25}]
+set low_lane [expr {$y4 - 0.25}]
+hwire metal2 $vdd_lane $vdd_x [mirror [expr {$reset_dn_x - 0.22}]] 0.26
 via1 $vdd_x $vdd_lane
-foreach {x spine} [list $reset_on_x $on_x $reset_dn_x $dn_x] {
-    lassign [strips $x 0.15] outer inner
-    foreach point [list $outer [ring $x -[lindex [half $reset_cell] 0]]] {
-        via1 $point $vdd_lane
-        via1 [mirror $point] $vdd_lane
-    }
-    hwire metal2 $drain_lane $inner $spine 0.26
-    hwire metal2 $drain_lane [mirror $spine] [mirror $inner] 0.26
-    via1 $inner $drain_lane
-    via1 [mirror $inner] $drain_lane
-    spine $spine $drain_lane
-    spine [mirror $spine] $drain_lane
+foreach x [list $column_x $reset_dn_x] {
+    via1 [expr {$x - 0.22}] $vdd_lane
+    via1 [mirror [expr {$x - 0.22}]] $vdd_lane
 }
-set clock_lane [expr {[pad $y4 $w -1 pfet] - 0.1}]
-hwire metal2 $clock_lane $reset_dn_x [mirror $reset_dn_x] 0.26
-foreach x [list $reset_dn_x $reset_on_x] {
-    gate_via $x [pad $y4 $w -1 pfet] -1
-    gate_via [mirror $x] [pad $y4 $w -1 pfet] -1
-}
-spine $latch_x $clock_lane
+up $dn_x $low_lane
+up [mirror $dn_x] $low_lane
+set clock_lane [pad $y4 $w -1 pfet]
+hwire metal1 $clock_lane [expr {$reset_dn_x - 0.155}] [mirror [expr {$reset_dn_x - 0.155}]] 0.26
+up $latch_x $clock_lane
 
 # Buffers: ON drives SET, OP drives RESET
-foreach {cell y type vdd_or_vss supply_x} [list $buffer_p_cell $y5 pfet 1 $vdd_x $buffer_n_cell $y6 nfet 0 $vss_x] {
-    set w [size [expr {$type == "pfet" ? "buffer_p" : "buffer_n"}] w]
-    place_finger $cell $type top $column_x $y
-    place_finger $cell $type top [mirror $column_x] $y h
-    lassign [strips $column_x 0.15] outer inner
-    set offset [expr {$w / 4.0}]
-    set supply_lane [expr {$y - $offset}]
-    hwire metal2 $supply_lane $supply_x [mirror $outer] 0.26
-    via1 $supply_x $supply_lane
-    via1 $outer $supply_lane
-    via1 [mirror $outer] $supply_lane
-    if {$type == "pfet"} {
-        set ring_x [ring $column_x -[lindex [half $cell] 0]]
-        via1 $ring_x $supply_lane
-        via1 [mirror $ring_x] $supply_lane
+set w [size buffer_p w]
+place_finger $buffer_p_cell pfet "" $column_x $y5
+place_finger $buffer_p_cell pfet "" [mirror $column_x] $y5 h
+place_finger $buffer_n_cell nfet top $column_x $y6
+place_finger $buffer_n_cell nfet top [mirror $column_x] $y6 h
+set top_via [gate_via $column_x [pad $y5 $w 1 pfet] 1]
+gate_via [mirror $column_x] [pad $y5 $w 1 pfet] 1
+foreach side {1 -1} {
+    set x [expr {$side > 0 ? $on_x : [mirror $on_x]}]
+    set gate [expr {$side > 0 ? $column_x : [mirror $column_x]}]
+    via1 $x $low_lane
+    vwire metal2 $x [expr {$top_via - 0.13}] $low_lane 0.26
+    hwire metal2 $top_via [expr {min($x, $gate)}] [expr {max($x, $gate)}] 0.26
+}
+set n_pad [pad $y6 [size buffer_n w] 1 nfet]
+set p_pad [pad $y5 $w -1 pfet]
+gate_link $column_x $n_pad $column_x $p_pad
+gate_link [mirror $column_x] $n_pad [mirror $column_x] $p_pad
+set p_end [expr {$y5 - $w / 2.0 + 0.25}]
+set n_end [expr {$y6 + [size buffer_n w] / 2.0 - 0.25}]
+set set_lane 9.575
+set reset_lane 9.075
+foreach {x lane} [list $on_x $set_lane [mirror $on_x] $reset_lane] {
+    via1 $x $p_end
+    via1 $x $n_end
+    vwire metal2 $x $n_end $p_end 0.26
+    set middle [expr {($p_end + $n_end) / 2.0}]
+    spine $x $middle
+    vwire metal3 $x [expr {$lane - 0.15}] [expr {$middle + 0.15}] 0.3
+    spine $x $lane
+}
+set vdd_lane [expr {$y5 + 0.5}]
+set buffer_ring [ring $column_x -[lindex [half $buffer_p_cell] 0]]
+hwire metal2 $vdd_lane $vdd_x [mirror $buffer_ring] 0.26
+via1 $vdd_x $vdd_lane
+foreach x [list $buffer_ring [expr {$column_x - 0.22}]] {
+    via1 $x $vdd_lane
+    via1 [mirror $x] $vdd_lane
+}
+set vss_lane [expr {$y6 - 0.25}]
+hwire metal2 $vss_lane $vss_x [mirror [expr {$column_x - 0.22}]] 0.26
+foreach x [list $vss_x [expr {$column_x - 0.22}] [mirror [expr {$column_x - 0.22}]]] {
+    via1 $x $vss_lane
+}
+
+# Spines of DN, DP and the clock
+vwire metal3 $dn_x [expr {$low_lane - 0.2}] [expr {$y1 + 0.2}]
+vwire metal3 [mirror $dn_x] [expr {$low_lane - 0.2}] [expr {$y1 + 0.2}]
+vwire metal3 $latch_x [expr {$clock_lane - 0.2}] [expr {$clock_top + 0.2}] 0.3
+
+# Pmos rows of the latch in one well
+set left [expr {$reset_dn_x - [lindex [half $reset_cell] 0]}]
+rect nwell $left [expr {$y5 - [reach $buffer_p_cell pfet "" -1]}] \
+    [mirror $left] [expr {$y3 + [reach $cross_p_cell pfet top 1]}]
+
+# Rail drivers and keepers beside the loads: the SET side on the left, the RESET side on the right
+set strip_x 53.6
+set set_x [expr {$strip_x - 1.1}]
+set reset_x [expr {$strip_x + 1.1}]
+proc across {x} {
+    global strip_x
+    return [expr {2 * $strip_x - $x}]
+}
+set down_cell [latch_cell $nfet rail_down top]
+set inverter_n_cell [latch_cell $nfet inverter_n]
+set inverter_p_cell [latch_cell $pfet inverter_p bottom viagl]
+set up_cell [latch_cell $pfet rail_up bottom viagl]
+set keeper_p_cell [latch_cell $pfet keeper_p top viagl]
+set keeper_n_cell [latch_cell $nfet keeper_n bottom]
+
+set s1 [expr {$reset_lane - 0.5 - [size rail_down w] / 2.0 - 0.275}]
+set s2 [expr {$set_lane + 0.5 + [size inverter_n w] / 2.0 + 0.275}]
+set s3 [expr {$s2 + [reach $inverter_n_cell nfet "" 1] + 0.16 + [reach $inverter_p_cell pfet bottom -1]}]
+set s4 [expr {$s3 + [reach $inverter_p_cell pfet bottom 1] + 0.3 + [reach $up_cell pfet bottom -1]}]
+set s5 [expr {$s4 + [reach $up_cell pfet bottom 1] + 0.3 + [reach $keeper_p_cell pfet top -1]}]
+set keeper_pad [pad $s5 [size keeper_p w] 1 pfet]
+set keeper_top [expr {$s5 + [reach $keeper_p_cell pfet top 1]}]
+set s6 [expr {max($keeper_pad + 1.7 + [size keeper_n w] / 2.0 + 0.275, $keeper_top + 0.16 + [reach $keeper_n_cell nfet bottom -1])}]
+foreach {cell type contact y} [list $down_cell nfet top $s1 $inverter_n_cell nfet "" $s2 \
+                                   $inverter_p_cell pfet bottom $s3 $up_cell pfet bottom $s4 \
+                                   $keeper_p_cell pfet top $s5 $keeper_n_cell nfet bottom $s6] {
+    place_finger $cell $type $contact $set_x $y
+    place_finger $cell $type $contact $reset_x $y h
+}
+set q_x [expr {$set_x + 0.22}]
+set qb_x [across $q_x]
+
+# Rails of the strip
+set strip_vss_x 51.0
+set strip_vdd_x 56.0
+set strip_top [expr {$s6 + [reach $keeper_n_cell nfet bottom 1] + 0.3}]
+vwire metal1 $strip_vss_x 1.9 [expr {$strip_top + 0.2}]
+vwire metal1 $strip_vdd_x 3.0 [expr {$s5 + 0.3}]
+via1 $strip_vss_x 1.9
+via1 $strip_vdd_x 3.0
+
+# Set and reset into the gates, joined through the inverter nfet
+set down_pad [pad $s1 [size rail_down w] 1 nfet]
+set low_pad [pad $s2 [size inverter_n w] -1 nfet]
+set high_pad [pad $s2 [size inverter_n w] 1 nfet]
+set p_pad [pad $s3 [size inverter_p w] -1 pfet]
+foreach x [list $set_x $reset_x] {
+    gate_link $x $down_pad $x $low_pad
+    gate_link $x $high_pad $x $p_pad
+}
+hwire metal2 $set_lane $on_x $set_x 0.3
+hwire metal2 $reset_lane [mirror $on_x] $reset_x 0.3
+via1 $set_x $set_lane
+via1 $reset_x $reset_lane
+
+# Inverted set and reset up to the pull-up gates
+set up_via [gate_via $set_x [pad $s4 [size rail_up w] -1 pfet] -1]
+gate_via $reset_x [pad $s4 [size rail_up w] -1 pfet] -1
+set n_end [expr {$s2 + 0.25}]
+set p_low [expr {$s3 - 0.75}]
+set p_high [expr {$s3 + 0.75}]
+foreach {x gate} [list $q_x $set_x $qb_x $reset_x] {
+    via1 $x $n_end
+    via1 $x $p_low
+    via1 $x $p_high
+    vwire metal2 $x $n_end $p_low 0.26
+    vwire metal2 $x $p_high [expr {$up_via + 0.13}] 0.26
+    hwire metal2 $up_via [expr {min($x, $gate)}] [expr {max($x, $gate)}] 0.26
+}
+
+# Supplies of each row
+set down_vss [expr {$s1 + 1.2}]
+set inverter_vss [expr {$s2 - 0.25}]
+foreach y [list $down_vss $inverter_vss] {
+    hwire metal2 $y $strip_vss_x [expr {$reset_x + 0.22}] 0.26
+    foreach x [list $strip_vss_x [expr {$set_x - 0.22}] [expr {$reset_x + 0.22}]] {
+        via1 $x $y
     }
-    up $inner [expr {$y + $offset}]
-    up [mirror $inner] [expr {$y + $offset}]
-    set lane [gate_via $column_x [pad $y $w 1 $type] 1]
-    gate_via [mirror $column_x] [pad $y $w 1 $type] 1
-    hwire metal2 $lane $column_x $on_x 0.26
-    hwire metal2 $lane $op_x [mirror $column_x] 0.26
-    spine $on_x $lane
-    spine $op_x $lane
 }
-
-# Rail latch beside the loads: QB side on the left, Q side on the right
-set rail_x 53.6
-set rail_left [expr {$rail_x - 1.1}]
-set rail_right [expr {$rail_x + 1.1}]
-set set_lane 7.8
-set reset_lane 7.2
-set pull_cell [latch_cell $nfet rail_pull bottom viagl]
-set n_left [latch_cell $nfet rail_n top viagl]
-set n_right [latch_cell $nfet rail_n bottom viagl]
-set p_left [latch_cell $pfet rail_p top viagl]
-set p_right [latch_cell $pfet rail_p bottom viagl]
-set ya [expr {$set_lane + 0.5 + [lindex [half $pull_cell] 1] + 0.2}]
-set yb [expr {$ya + [lindex [half $pull_cell] 1] + 0.4 + [lindex [half $n_left] 1]}]
-set yc [expr {$yb + [lindex [half $n_left] 1] + 0.8 + [lindex [half $p_left] 1]}]
-place_finger $pull_cell nfet bottom $rail_left $ya
-place_finger $pull_cell nfet bottom $rail_right $ya h
-place_finger $n_left nfet top $rail_left $yb
-place_finger $n_right nfet bottom $rail_right $yb h
-place_finger $p_left pfet top $rail_left $yc
-place_finger $p_right pfet bottom $rail_right $yc h
-lassign [strips $rail_left 0.15] source_left qb_x
-lassign [strips $rail_right 0.15] q_x source_right
-
-# Set and reset pull QB and Q low
-set w [size rail_pull w]
-set lane [expr {[pad $ya $w -1 nfet]}]
-gate_to_track $rail_left $lane $set_lane
-gate_to_track $rail_right $lane $reset_lane
-hwire metal2 $set_lane $set_x $rail_left 0.3
-hwire metal2 $reset_lane $reset_x $rail_right 0.3
-spine $set_x $set_lane
-spine $reset_x $reset_lane
-vwire metal3 $set_x $set_lane [expr {$y5 + [size buffer_p w] / 4.0}]
-vwire metal3 $reset_x $reset_lane [expr {$y5 + [size buffer_p w] / 4.0}]
-
-# Sources of each rail latch row, drains to the Q and QB spines
-vwire metal1 $rail_vss_x 1.9 [expr {$yb - 0.5}]
-vwire metal1 $rail_vdd_x 3.0 [expr {$yc - 1.0}]
-via1 $rail_vss_x 1.9
-via1 $rail_vdd_x 3.0
-foreach {y offset supply_x cell} [list $ya 1.0 $rail_vss_x $pull_cell $yb 0.5 $rail_vss_x $n_left $yc 1.0 $rail_vdd_x $p_left] {
-    set lane [expr {$y - $offset}]
-    set ring_x [ring $rail_left -[lindex [half $cell] 0]]
-    hwire metal2 $lane [expr {min($supply_x, $ring_x)}] [expr {max($supply_x, $source_right)}] 0.26
-    foreach x [list $supply_x $ring_x $source_left $source_right] {
-        via1 $x $lane
+set ring_x [ring $set_x -[lindex [half $up_cell] 0]]
+foreach y [list $s3 [expr {$s4 - 2.0}]] {
+    hwire metal2 $y $ring_x $strip_vdd_x 0.26
+    foreach x [list $ring_x [expr {$set_x - 0.22}] [expr {$reset_x + 0.22}] [across $ring_x] $strip_vdd_x] {
+        via1 $x $y
     }
-    up $qb_x [expr {$y + $offset}]
-    up $q_x [expr {$y + $offset}]
 }
+rect metal1 [expr {$ring_x - 0.115}] [expr {$s3 - 1.5}] [expr {$ring_x + 0.115}] [expr {$s5 + 0.8}]
+rect metal1 [expr {[across $ring_x] - 0.115}] [expr {$s3 - 1.5}] [expr {[across $ring_x] + 0.115}] [expr {$s5 + 0.8}]
+hwire metal2 $s5 $ring_x [expr {$set_x - 0.22}] 0.26
+hwire metal2 $s5 [expr {$reset_x + 0.22}] $strip_vdd_x 0.26
+foreach x [list $ring_x [across $ring_x] $strip_vdd_x] {
+    via1 $x $s5
+}
+hwire metal2 $s6 $strip_vss_x [expr {$set_x - 0.22}] 0.26
+via1 $strip_vss_x $s6
+set vss_detour [expr {$strip_top - 0.2}]
+foreach y [list $s5 $s6] {
+    via1_tall [expr {$set_x - 0.22}] $y
+    via1_tall [expr {$reset_x + 0.22}] $y
+}
+vwire metal2 [expr {$reset_x + 0.22}] $s6 $vss_detour 0.26
+hwire metal2 $vss_detour $strip_vss_x [expr {$reset_x + 0.22}] 0.26
+via1 $strip_vss_x $vss_detour
 
-# Cross coupling: Q to the left gates from above, QB to the right gates from below
-foreach {y type cell} [list $yb nfet $n_left $yc pfet $p_left] {
-    set w [expr {$type == "pfet" ? [size rail_p w] : [size rail_n w]}]
-    set lane [gate_via $rail_left [pad $y $w 1 $type] 1]
-    hwire metal2 $lane $rail_left $q_x 0.26
-    spine $q_x $lane
-    set lane [gate_via $rail_right [pad $y $w -1 $type] -1]
-    hwire metal2 $lane $qb_x $rail_right 0.26
-    spine $qb_x $lane
+# Q and QB: pull-up drains on the spines, pull-down drains across to the other spine
+up $q_x [expr {$s4 + 1.0}]
+up $qb_x [expr {$s4 + 1.0}]
+foreach y [list $s5 $s6] {
+    foreach x [list $q_x $qb_x] {
+        via1_tall $x $y
+        spine $x $y
+    }
 }
-set q_y [expr {$yc + [lindex [half $p_left] 1] + 0.6}]
+hwire metal2 $s1 $q_x $qb_x 0.26
+via1 $qb_x $s1
+spine $q_x $s1
+set low [expr {$s1 - 1.2}]
+hwire metal2 $low $q_x $qb_x 0.26
+via1 $q_x $low
+spine $qb_x $low
+
+# Keepers: QB into the left column, Q into the right one
+set keeper_n_pad [pad $s6 [size keeper_n w] -1 nfet]
+foreach x [list $set_x $reset_x] {
+    gate_link $x $keeper_pad $x $keeper_n_pad
+}
+set qb_lane [expr {$keeper_pad + 0.5}]
+set q_lane [expr {$qb_lane + 0.6}]
+hwire metal2 $qb_lane $set_x $qb_x 0.26
+via1 $set_x $qb_lane
+spine $qb_x $qb_lane
+hwire metal2 $q_lane $q_x $reset_x 0.26
+via1 $reset_x $q_lane
+spine $q_x $q_lane
+
+# Outputs to the right edge
+set q_y [expr {$strip_top + 0.5}]
 set qb_y [expr {$q_y + 0.6}]
-vwire metal3 $q_x [expr {$ya + 0.8}] [expr {$q_y + 0.2}]
-vwire metal3 $qb_x [expr {$ya + 0.8}] [expr {$qb_y + 0.2}]
+vwire metal3 $q_x [expr {$low - 0.2}] [expr {$q_y + 0.2}]
+vwire metal3 $qb_x [expr {$low - 0.2}] [expr {$qb_y + 0.2}]
 hwire metal2 $q_y $q_x $width 0.3
 hwire metal2 $qb_y $qb_x $width 0.3
 spine $q_x $q_y
 spine $qb_x $qb_y
 
-# Spines
-vwire metal3 $dn_x [expr {$y4 + 0.05}] [expr {$y1 + 0.2}]
-vwire metal3 $dp_x [expr {$y4 + 0.05}] [expr {$y1 + 0.2}]
-vwire metal3 $on_x [expr {[pad $y6 [size buffer_n w] 1 nfet] - 0.1}] [expr {[pad $y2 [size cross_n w] 1 nfet] + 0.3}]
-vwire metal3 $op_x [expr {[pad $y6 [size buffer_n w] 1 nfet] - 0.1}] [expr {[pad $y2 [size cross_n w] 1 nfet] + 0.3}]
-vwire metal3 $latch_x [expr {$clock_lane - 0.2}] [expr {[pad $y1 [size tail w] 1 nfet] + 0.3}]
-
-# Wells of the pmos rows joined into one
-set well_half [expr {[lindex [half $reset_cell] 0]}]
-rect nwell [expr {$reset_dn_x - $well_half}] [expr {$y5 - [lindex [half $buffer_p_cell] 1]}] \
-    [mirror [expr {$reset_dn_x - $well_half}]] [expr {$y3 + [lindex [half $cross_p_left] 1]}]
-rect nwell [expr {$rail_left - 1.0}] [expr {$yc - [lindex [half $p_left] 1]}] \
-    [expr {$rail_right + 1.0}] [expr {$yc + [lindex [half $p_left] 1]}]
+# Pmos rows of the strip in one well
+rect nwell [expr {$set_x - [lindex [half $up_cell] 0]}] [expr {$s3 - [reach $inverter_p_cell pfet bottom -1]}] \
+    [expr {$reset_x + [lindex [half $up_cell] 0]}] [expr {$s5 + [reach $keeper_p_cell pfet top 1]}]
 
 # Ports on the sides
 pin LAD_LO metal1 $ladder_x 0.3
