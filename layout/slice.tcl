@@ -288,7 +288,7 @@ set i_diff [diffusions $input_x 10 0.42]
 set vss_y 47.4
 set tail1_y 45.4
 set tail2_y 46.6
-set outp_y 49.9
+set outp_y 48.9
 set outn_y 50.5
 set input_ring [ring $input_x -[lindex [half $input_row] 0]]
 hwire metal2 $vss_y $vss_x $input_ring
