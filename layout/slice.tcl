@@ -480,6 +480,8 @@ set cross_gap 1.8
 set y3 [expr {[pad $y2 [size cross_n w] -1 nfet] - $cross_gap - [size cross_p w] / 2.0 - 0.32}]
 set y4 [expr {$y3 - [reach $cross_p_cell pfet top -1] - 0.3 - [reach $reset_cell pfet bottom 1]}]
 set y5 [expr {$y4 - [reach $reset_cell pfet bottom -1] - 0.3 - [reach $buffer_p_cell pfet "" 1]}]
+# An nmos ring sits 0.18 um inside its cell, so a pmos row next to it needs at least
+# 0.16 um between the cells to keep its well 0.34 um from the tap.
 set y6 [expr {$y5 - [reach $buffer_p_cell pfet "" -1] - 0.45 - [reach $buffer_n_cell nfet top 1]}]
 
 # Columns: cross pair, reset of ON, buffer; reset of DN outside it
