@@ -23,8 +23,10 @@ FIRST_EDGE = 0.5e-9
 OVERDRIVES = [OVERDRIVE] * 6 + [1e-3, 1e-3, 100e-6, 100e-6]
 LATENCY_CYCLES = range(1, 6)
 
-# 16 steps put the thresholds within 1.4 uV, so the 100 uV cycles are known to 2%.
-SEARCH_STEPS = 16
+# The slices hold no mismatch here, so their thresholds lie within a few mV of ideal. 13 steps across
+# 0.3 LSB put them within 1.4 uV, so the 100 uV cycles are known to 2%.
+SEARCH_WINDOW = 0.15
+SEARCH_STEPS = 13
 
 
 def levels(after0, after1, overdrives=OVERDRIVES):
@@ -71,7 +73,7 @@ def main():
     # Find each slice's thresholds, with the other slices on a level half an LSB from theirs.
     # A slice that fails the search is still run, so that its wrong decisions count against it.
     after0, after1, problems = thresholds.search(SLICES, lsb, keep_others=True, unused=lsb / 2, strict=False,
-                                                 steps=SEARCH_STEPS)
+                                                 steps=SEARCH_STEPS, window=SEARCH_WINDOW)
     for problem in problems:
         print(f"latency: {problem}")
     print(f"search_problems = {len(problems)}")

@@ -71,7 +71,7 @@ def kickback_taps():
             ".control", "set num_threads=1",
             "* rest values with the clock stopped",
             "op", "wrdata kickback_rest.txt " + " ".join(taps),
-            "save " + " ".join(taps), "tran 5p 52n",
+            "save " + " ".join(taps), "tran 20p 52n",
             "wrdata kickback_taps.txt " + " ".join(taps), ".endc"]
 
 
@@ -85,8 +85,8 @@ def range_toggle_taps():
             "alter vrange_hold dc = $&high",
             "op", "wrdata range_toggle_rest_narrow.txt " + " ".join(taps),
             "alter vrange_hold dc = 0",
-            "* steps of at most 5 ps, written on a 20 ps grid to keep the file small",
-            "save " + " ".join(signals), "tran 20p $&toggle_stop 0 5p", "linearize",
+            "* written on a 20 ps grid to keep the file small",
+            "save " + " ".join(signals), "tran 20p $&toggle_stop", "linearize",
             "wrdata range_toggle_taps.txt " + " ".join(signals), ".endc"]
 
 

@@ -17,10 +17,10 @@ SLICES = (4, 8, 12)
 DISTANCES = (1e-3, 100e-6, 10e-6, 1e-6)
 COMMON_MODE = thresholds.COMMON_MODE
 
-# Search windows and the preset distance that forces the previous decision without moving a
-# neighbour, in LSB. The first search spans the ideal threshold, the second the first result by the
-# hysteresis row's limit. Both end within 0.12 uV of the threshold on the 0.6 V range.
-WINDOWS = ((0.1, 16), (0.05, 15))
+# Search window about the ideal threshold and the preset distance that forces the previous decision
+# without moving a neighbour, in LSB. 16 steps end within 0.12 uV of the threshold on the 0.6 V range.
+WINDOW = 0.1
+STEPS = 16
 PRESET = 0.5
 
 # Longest transient step; the step control takes far shorter steps through the decisions
@@ -76,34 +76,32 @@ def set_input(preset, test):
     return lines
 
 
-def control(lsb, k):
-    """Find the slice's threshold after each previous decision, then run the tests near it."""
+def control(lsb, k, previous):
+    """Find the slice's threshold after the given previous decision, then run the tests near it."""
     lines = [".control", "set num_threads=1", "let shape = vector(8)"]
-    lines += [f"let centre = {(k - 8) * lsb:.6e}"]
-    for (previous, sign), (window, steps) in zip(((0, -1), (1, 1)), WINDOWS):
-        # Bisect the threshold after a preset decision
-        lines += [f"let low = centre - {window * lsb:.6e}", f"let high = centre + {window * lsb:.6e}",
-                  "let misses = 0", f"repeat {steps}", "  let mid = (low + high) / 2",
-                  f"  let preset = mid + {sign * PRESET * lsb:.6e}"]
-        lines += ["  " + line for line in set_input("preset", "mid")]
-        lines += [f"  tran {STEP} 6.6n", f"  let rails = v(t{k}) - v(tb{k})",
-                  "  meas tran before find rails at=4.4n", f"  meas tran after find rails at={DAC_EDGE:.4e}",
-                  f"  if before {'<' if previous else '>'} 0", "    let misses = misses + 1", "  end",
-                  "  if after > 0", "    let high = mid", "  else", "    let low = mid", "  end",
-                  "  destroy all", "end",
-                  "let found = (low + high) / 2", f"echo threshold {k} {previous} $&found $&centre",
-                  "let centre = found",
-                  f"echo preset_misses {k} {previous} $&misses"]
+    sign = 1 if previous else -1
+    # Bisect the threshold after a preset decision
+    lines += [f"let low = {(k - 8 - WINDOW) * lsb:.6e}", f"let high = {(k - 8 + WINDOW) * lsb:.6e}",
+              "let misses = 0", f"repeat {STEPS}", "  let mid = (low + high) / 2",
+              f"  let preset = mid + {sign * PRESET * lsb:.6e}"]
+    lines += ["  " + line for line in set_input("preset", "mid")]
+    lines += [f"  tran {STEP} 6.6n", f"  let rails = v(t{k}) - v(tb{k})",
+              "  meas tran before find rails at=4.4n", f"  meas tran after find rails at={DAC_EDGE:.4e}",
+              f"  if before {'<' if previous else '>'} 0", "    let misses = misses + 1", "  end",
+              "  if after > 0", "    let high = mid", "  else", "    let low = mid", "  end",
+              "  destroy all", "end",
+              "let found = (low + high) / 2", f"echo threshold {k} {previous} $&found",
+              f"echo preset_misses {k} {previous} $&misses"]
 
-        # Read D at the DAC's edge on both sides of it
-        for distance in DISTANCES:
-            for side in (1, -1):
-                lines += [f"let level = found + {side * distance:.3e}",
-                          f"let preset = found + {sign * PRESET * lsb:.6e}"]
-                lines += set_input("preset", "level")
-                lines += [f"tran {STEP} 6.6n"]
-                lines += [f"meas tran bit{bit} find v(d{bit}) at={DAC_EDGE:.4e}" for bit in range(4)]
-                lines += [f"echo code {k} {previous} {side * distance:.3e} $&bit3 $&bit2 $&bit1 $&bit0", "destroy all"]
+    # Read D at the DAC's edge on both sides of it
+    for distance in DISTANCES:
+        for side in (1, -1):
+            lines += [f"let level = found + {side * distance:.3e}",
+                      f"let preset = found + {sign * PRESET * lsb:.6e}"]
+            lines += set_input("preset", "level")
+            lines += [f"tran {STEP} 6.6n"]
+            lines += [f"meas tran bit{bit} find v(d{bit}) at={DAC_EDGE:.4e}" for bit in range(4)]
+            lines += [f"echo code {k} {previous} {side * distance:.3e} $&bit3 $&bit2 $&bit1 $&bit0", "destroy all"]
     return lines + [".endc", ".end"]
 
 
@@ -153,16 +151,15 @@ def main():
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     lsb = measure.lsb_of(float(os.environ["SIGNOFF_FULLSCALE"]))
-    print(f"searching slices {', '.join(map(str, SLICES))} after each previous decision, "
-          f"{' and '.join(str(steps) for _, steps in WINDOWS)} steps, then {2 * len(DISTANCES)} codes each", flush=True)
-    decks = {f"metastability_{k}": "\n".join(["* codes near a threshold", f'.include "{header}"']
-                                               + circuit(netlist, vdd, lsb) + control(lsb, k)) + "\n" for k in SLICES}
+    print(f"searching slices {', '.join(map(str, SLICES))} after each previous decision, {STEPS} steps, "
+          f"then {2 * len(DISTANCES)} codes each, in {2 * len(SLICES)} decks side by side", flush=True)
+    decks = {f"metastability_{k}_after{previous}": "\n".join(["* codes near a threshold", f'.include "{header}"']
+                                                              + circuit(netlist, vdd, lsb) + control(lsb, k, previous)) + "\n"
+             for k in SLICES for previous in (0, 1)}
     text = "".join(run_decks(folder, decks))
 
     # Check the searches
-    searched = re.findall(r"(?m)^threshold (\d+) (\d) (\S+) (\S+)\s*$", text)
-    found = {(int(k), int(previous)): float(value) for k, previous, value, _ in searched}
-    centres = {(int(k), int(previous)): float(centre) for k, previous, _, centre in searched}
+    found = {(int(k), int(previous)): float(value) for k, previous, value in re.findall(r"(?m)^threshold (\d+) (\d) (\S+)\s*$", text)}
     presets = {(int(k), int(previous)): float(value) for k, previous, value in re.findall(r"(?m)^preset_misses (\d+) (\d) (\S+)\s*$", text)}
     wanted = {(k, previous) for k in SLICES for previous in (0, 1)}
     if set(found) != wanted or set(presets) != wanted:
@@ -170,8 +167,7 @@ def main():
     if any(presets.values()):
         raise SystemExit(f"a preset edge failed to force its decision: {presets}")
     for (k, previous), value in sorted(found.items()):
-        window, steps = WINDOWS[previous]
-        if window * lsb - abs(value - centres[k, previous]) < 4 * window * lsb / 2 ** steps:
+        if WINDOW * lsb - abs(value - (k - 8) * lsb) < 4 * WINDOW * lsb / 2 ** STEPS:
             raise SystemExit(f"threshold {k} after a {previous} ran into the end of its search window")
         print(f"threshold_{k}_after{previous}_mv = {value * 1e3:.5f}")
 

@@ -15,12 +15,20 @@ from benches.make_probes import encoder_input  # noqa: E402
 from model import measure  # noqa: E402
 
 COMMON_MODE = 1.20
-STEPS = 12
+
+# 10 steps across 1.2 LSB end within 22 uV of each threshold on the 0.6 V range (0.0006 LSB)
+STEPS = 10
 WINDOW = 0.6
 OFFSET_SLICE = 8
 
 # Input corners of each search step: preset below, test, preset above, test
 PRESET_TIMES = ("0", "2.5n", "2.6n", "6.5n", "6.6n", "10.5n", "10.6n", "20n")
+
+# Each preset lies this far beyond its test level. The references keep about 1% of an input step at the
+# next edge at ss_cold, so a preset at the window's end biased the first steps by up to 0.5 mV. A preset
+# 2 mV away forces its decision whenever the threshold is within 2 mV of the test level, which is when
+# the previous decision matters, so only those steps count a failed preset.
+PRESET_DISTANCE = 2e-3
 
 
 def split_core(text, slices, keep_others=False):
@@ -89,11 +97,10 @@ def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
     return lines, "slice" in missing
 
 
-def search_control(slices, lsb, steps):
+def search_control(slices, lsb, steps, window=WINDOW):
     """Bisect every slice after each previous decision at once. Each step is one transient of four edges.
 
-    Edges at 0.5 ns preset a 0, 4.5 ns test, 8.5 ns preset a 1 and 12.5 ns test. The preset levels lie 2 mV
-    beyond the window, so they always force their decision, and every preset is checked.
+    Edges at 0.5 ns preset a 0, 4.5 ns test, 8.5 ns preset a 1 and 12.5 ns test.
     """
     count = len(slices)
     control = [".control", "set num_threads=1"]
@@ -101,12 +108,12 @@ def search_control(slices, lsb, steps):
         control.append(f"let {name} = vector({count + 1})")
     for i, k in enumerate(slices):
         ideal = (k - 8) * lsb
-        control += [f"let low0[{i}] = {ideal - WINDOW * lsb:.6e}", f"let high0[{i}] = {ideal + WINDOW * lsb:.6e}",
-                    f"let low1[{i}] = {ideal - WINDOW * lsb:.6e}", f"let high1[{i}] = {ideal + WINDOW * lsb:.6e}"]
+        control += [f"let low0[{i}] = {ideal - window * lsb:.6e}", f"let high0[{i}] = {ideal + window * lsb:.6e}",
+                    f"let low1[{i}] = {ideal - window * lsb:.6e}", f"let high1[{i}] = {ideal + window * lsb:.6e}"]
     control += ["let preset_miss = 0 * preset_miss", "let shape = vector(16)",
                 f"repeat {steps}", "  let mid0 = (low0 + high0) / 2", "  let mid1 = (low1 + high1) / 2"]
     for i, k in enumerate(slices):
-        control += [f"  let below = low0[{i}] - 2e-3", f"  let above = high1[{i}] + 2e-3"]
+        control += [f"  let below = mid0[{i}] - {PRESET_DISTANCE}", f"  let above = mid1[{i}] + {PRESET_DISTANCE}"]
         for source, sign in ((f"vp{k}", "+"), (f"vn{k}", "-")):
             levels = ["below", "below", f"mid0[{i}]", f"mid0[{i}]", "above", "above", f"mid1[{i}]", f"mid1[{i}]"]
             for j, (time, level) in enumerate(zip(PRESET_TIMES, levels)):
@@ -120,8 +127,10 @@ def search_control(slices, lsb, steps):
         control.append(f"  let rails = v(t{k}) - v(tb{k})")
         for name, time in (("first", "4.4n"), ("after0", "6.4n"), ("second", "12.4n"), ("after1", "14.4n")):
             control.append(f"  meas tran {name} find rails at={time}")
-        control += ["  if first > 0", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
-                    "  if second < 0", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
+        control += [f"  let near0 = high0[{i}] - low0[{i}] < {2 * PRESET_DISTANCE}",
+                    f"  let near1 = high1[{i}] - low1[{i}] < {2 * PRESET_DISTANCE}",
+                    "  if (near0 & (first > 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
+                    "  if (near1 & (second < 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
                     "  if after0 > 0", f"    let high0[{i}] = mid0[{i}]", "  else", f"    let low0[{i}] = mid0[{i}]", "  end",
                     "  if after1 > 0", f"    let high1[{i}] = mid1[{i}]", "  else", f"    let low1[{i}] = mid1[{i}]", "  end"]
     control += ["  destroy all", "end"]
@@ -158,7 +167,7 @@ def read_thresholds(text, slices):
     return [found["after0"][k] for k in slices], [found["after1"][k] for k in slices], [k for k in slices if misses[k]]
 
 
-def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS):
+def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS, window=WINDOW):
     """Thresholds of the given slices after a 0 and after a 1, in differential volts, and what went wrong.
 
     A slice whose preset edges failed to force their decision, or whose threshold lies outside the window,
@@ -174,15 +183,15 @@ def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS)
     print(f"searching {len(slices)} thresholds after each previous decision, {steps} steps, "
           f"slice {'schematic' if schematic else 'from the netlist'}", flush=True)
     text = run_ngspice(folder, "search", "\n".join(["* comparator threshold search", f'.include "{header}"']
-                                                    + lines + search_control(slices, lsb, steps)) + "\n")
+                                                    + lines + search_control(slices, lsb, steps, window)) + "\n")
     after0, after1, missed = read_thresholds(text, slices)
 
     # Check the presets and the window
     problems = [f"a preset edge of slice {k} failed to force its decision" for k in missed]
-    resolution = 2 * WINDOW * lsb / 2 ** steps
+    resolution = 2 * window * lsb / 2 ** steps
     for k, low, high in zip(slices, after0, after1):
         for value in (low, high):
-            if WINDOW * lsb - abs(value - (k - 8) * lsb) < 2 * resolution:
+            if window * lsb - abs(value - (k - 8) * lsb) < 2 * resolution:
                 problems.append(f"threshold {k} ran into the end of its search window, {value * 1e3:.3f} mV")
     if problems and strict:
         raise SystemExit("; ".join(problems))

@@ -152,3 +152,59 @@ Kit-cell encoder without its cells
 The first metastability run stopped at once, because the synthesised encoder's SPICE netlist instantiates
 ``sky130_fd_sc_hd`` cells and a command bench gets no kit cells from signoff. The bench now includes the
 kit's ``sky130_fd_sc_hd.spice`` itself.
+
+Reset clock shorted to VDD in the redrawn latch
+-----------------------------------------------
+
+LVS of the redrawn latch found CLK joined to VDD. The reset switches' clock lane runs on metal1 through their
+gate contacts, and it crossed the metal1 strip that the generator draws on each device's guard ring when
+asked for ring contacts. The reset switches are now generated without ring metal1, and their well is tied
+through one nwell joined with the cross-coupled pmos and the buffer rings.
+
+Metal2 spacing at the top input lanes
+-------------------------------------
+
+The via2 on each upper gate lane of the latch's input pair has a wider metal2 pad than the lane, and it came
+within 0.14 um of the REFP and REFN gate tracks (met2.2 in both decks). The input row is placed lower, which
+leaves room for the pad.
+
+Metal2 spacing at the keepers
+-----------------------------
+
+The two diffusion strips of a 0.42 um keeper finger are only 0.44 um apart, and the usual via1 with its metal2
+stretched along x left 0.08 um between the pads. The keeper strips take a via1 whose metal2 is stretched along
+y instead.
+
+Latch wiring above its aim
+--------------------------
+
+The redrawn latch was aimed at 4 fF of wiring on ON and OP and 8 fF on OUTP and OUTN, and the extraction gives
+6.8 and 11.3 fF. Each interior strip of the preamplifier's input row carries 2.7 fF of its own, and OUTP and
+OUTN each have two, while the device terminals on ON and OP add about 4 fF before any wire. Spreading the OUTP
+and OUTN straps from 0.2 to 1.4 um apart saved 0.5 fF each, and moving the cross-coupled columns 1 um closer
+to the axis would save only 0.17 fF. The aims were the layout's own, and the extracted time constant meets
+its 40 ps row (36.5 ps at ss_cold), so the wiring stands as drawn.
+
+Planted fault out of reach of the extracted slice
+-------------------------------------------------
+
+The planted fault ``crossed_set_reset`` wired the latch's rail drivers to the opposite rails in
+``cells/strongarm.spice``. Once every bench took the slice from its layout, the patched schematic no longer
+reached any simulation, and the first whole run on the extracted slice passed the latency row under the fault
+(1.55 ns at ss_cold). The fault now crosses comparator 8's rails in the core netlist
+(``tests/faults/crossed_rails.patch``), which every bench still reads from ``cells/blotherm.spice``, while a
+change inside the slice is left to LVS, as the planted ``cut_tail`` fault shows.
+
+Threshold search biased by its own presets
+------------------------------------------
+
+The first whole run on the extracted slice found several thresholds exactly at the ideal value, within one
+search step (for example slice 15 at 525.001 mV on the 1.2 V range at every corner, and slice 8 after a 1 at
+-0.0007 mV at ss_cold, against 0.48 mV after a 0). Each preset sat 2 mV beyond the search window, so the
+first step moved the input by up to 47 mV just before its test edge, and about 1% of that step was still on
+the references at the edge (the kickback row allows 0.1 LSB). The first step then took the wrong side of a
+threshold within about 0.5 mV of ideal, and the bisection closed on the ideal value. The latency bench set
+its 1 mV and 100 uV cycles from those thresholds, so its time constant read low (36.5 ps at ss_cold against
+38.1 ps with the repaired search). Every preset now lies 2 mV from its own test level, which forces the
+previous decision whenever it matters, and a failed preset is counted only in the steps where the interval
+is within 4 mV.
