@@ -60,6 +60,20 @@ def split_core(text, slices, keep_others=False):
     return f".subckt blotherm_split {' '.join(ports)}\n" + "\n".join(kept) + "\n.ends blotherm_split\n", ports
 
 
+def sources(vdd, lsb):
+    """Supplies, references, bias, range and clock of a search deck."""
+    return [
+        "* supplies and references through their source impedances",
+        f"vdd vdd 0 {vdd}",
+        "vreft reft_source 0 1.50", "rreft reft_source vreft 10",
+        "vrefb refb_source 0 0.90", "rrefb refb_source vrefb 10",
+        "ibias vdd ibias 10u", "rbias_source vdd ibias 10meg",
+        f"vrange range 0 {vdd if lsb < 0.05 else 0}",
+        "* clock from 0.5 ns, 50 ps edges through 50 ohm",
+        f"vclk clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)", "rclk clk_source clk 50",
+    ]
+
+
 def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
     """The split core with its supplies, references, clock, encoder load and one input source a searched slice.
 
@@ -74,16 +88,7 @@ def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
     # Take the slice, ladder segment and clock tree from the netlist where they are listed cells
     missing = [cell for cell in ("slice", "ladder_segment", "clock_tree") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
     lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
-    lines += [
-        core,
-        "* supplies and references through their source impedances",
-        f"vdd vdd 0 {vdd}",
-        "vreft reft_source 0 1.50", "rreft reft_source vreft 10",
-        "vrefb refb_source 0 0.90", "rrefb refb_source vrefb 10",
-        "ibias vdd ibias 10u", "rbias_source vdd ibias 10meg",
-        f"vrange range 0 {vdd if lsb < 0.05 else 0}",
-        "* clock from 0.5 ns, 50 ps edges through 50 ohm",
-        f"vclk clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)", "rclk clk_source clk 50",
+    lines += [core] + sources(vdd, lsb) + [
         f"vin_unused_p vin_unused_p 0 {COMMON_MODE + unused / 2}", f"vin_unused_n vin_unused_n 0 {COMMON_MODE - unused / 2}",
     ]
     for k in slices:
