@@ -48,7 +48,7 @@ signoff: all layout
 	signoff run signoff/slice.toml
 
 # The 117.5 MHz sine at typical, both ranges, with its codes and plot
-sine: setup all
+sine: setup all layout
 	signoff sim $(CONFIG) sine --corner tt
 	$(PYTHON) benches/plot_sine.py build/signoff/blotherm.sim.sine/spec/sine doc/sine_tt.png
 

@@ -31,7 +31,7 @@ def main():
         axis.plot(edges, codes, "o", markersize=3, label="code from D")
         axis.set_ylabel("code")
         axis.set_ylim(-0.5, 15.5)
-        axis.set_title(f"117.5 MHz, -0.5 dBFS, {folder.name.split('_')[-1]} V full scale, tt, schematic", fontsize=9)
+        axis.set_title(f"117.5 MHz, -0.5 dBFS, {folder.name.split('_')[-1]} V full scale, tt, extracted slice", fontsize=9)
         axis.legend(fontsize=7, loc="upper right")
         print(f"plotted {len(codes)} codes from {folder}")
     axes_list = list(getattr(axes, "flat", [axes]))

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the specification and
 the plan. Their findings DR1 to DR8 were worked into the plan. A second reading of the plan against the
-specification gave the cases R1 and R2. The results below come from the schematic at the first cut,
-with the run that made each. No layout exists yet, so nothing here is extracted.
+specification gave the cases R1 and R2. A design review of the first whole circuit (sign-off run of commit
+793fafb) gave R3 to R8. The results of DR1 to R2 come from the schematic at the first cut. Those of R3 to R8
+name their runs, and say whether each figure comes from the schematic or from the extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -90,47 +91,194 @@ with the run that made each. No layout exists yet, so nothing here is extracted.
      - A configuration of kind analog for the drawn slice (DRC, LVS, extraction), and the latency,
        linearity, offset, kickback, agreement and whole-circuit benches loading the extracted slice of the
        same run.
-     - Not built yet: the slice layout and its configuration are listed in ``signoff/pending``.
+     - ``signoff/slice.toml`` (kind analog) draws, checks and extracts the slice, and
+       ``signoff/blotherm.toml`` lists it as a leaf cell with its layout, so every bench that holds slices
+       simulates the slice extracted in the same run (CI run of commit e8a7294: SIGNOFF PASS for the slice,
+       and every built row of the whole circuit met). The agreement bench is not built yet.
+   * - R3
+     - An undecided comparator sends the DAC a far code: the NAND SR latch holds T and TB both high while
+       the StrongARM decides, the encoder ORs two edge codes (15 for a true 7 or 8), and the latch's time
+       constant is about 135 ps at ss_cold.
+     - high
+     - Matched 1 um inverters buffer ON and OP, an lvt cross-coupled pair regenerates, and push-pull
+       drivers with keepers drive both rails. The encoder reads every even threshold from TB alone.
+     - ``tests/test_encoder_tb.py`` runs 736 Icarus cases (every slice undecided both ways at every code,
+       every single bubble) on the RTL and on the synthesised netlist: no error above 1 LSB. Time constant
+       (``latency``): 29.2 ps at ss_cold, 18.8 ps at tt and 13.9 ps at ff_hot on the schematic (commit b736e9d);
+       38.1 ps at ss_cold, 22.4 ps at tt and 22.3 ps at ff_hot with the extracted slice (CI run of commit e8a7294), and at most
+       38.9 ps at the crossings. The latency is 1.551 ns at ss_cold extracted (1.444 ns schematic). ``metastability`` at ss_cold, 48 codes at 1 mV to 1 uV from slices 4, 8 and
+       12 after either decision: no code off by more than 1 LSB on the schematic (commit b736e9d) or on the extracted slice
+       (CI run of commit e8a7294).
+   * - R4
+     - The latch remembers its last decision (1.3 mV at tt, 4.15 mV at ff_hot), and the threshold search
+       cannot see it.
+     - medium
+     - The buffers of R3. The search presets the previous decision both ways and judges the worse, and the
+       latency bench takes its 8 mV from the slice's own threshold after the opposite decision.
+     - ``linearity`` prints every slice's hysteresis at every corner: at most 0.0094 LSB (0.35 mV) on the schematic with the first search (commit b736e9d), and 0.0047 LSB
+       (0.18 mV, ss_cold) with the extracted slice and the repaired search (CI run of commit e8a7294), against 0.05 LSB. The
+       metastability bench, whose presets sit half an LSB away, finds up to 1.4 mV between its two
+       thresholds of a slice (slice 8 extracted). Its presets step the input by 18.75 mV, against 2 mV in the
+       threshold search, so most of that difference is the input step's residue on the references and not the
+       latch's memory. The cause was not isolated further.
+   * - R5
+     - The sine and ramp benches give the encoder 10 ps of delay, so a rail that settles at 1.9 ns counts.
+     - medium to high
+     - The d_cosim encoder registers D on a strobe at the DAC's edge less the corner's OpenSTA delay (1.107
+       ns after the edge at ss_cold, 1.536 ns at tt, 1.696 ns at ff_hot), and ``benches/post.py`` checks
+       the strobe against the timing report.
+     - Sine and ramp at every corner and both ranges: at most 1 LSB off everywhere, on the schematic (commit b736e9d) and extracted (CI run of commit e8a7294, 14 to 39 of 100
+       sine samples 1 LSB off, none on the ramp). Outside CI (schematic, ss_cold, commit
+       b736e9d with a copied core netlist): slice 8 clocked 0.5 ns late still gives at most 1 LSB on both
+       ranges, with 19 and 22 samples 1 LSB off against 10 and 14, because the slice then holds its last
+       decision and the bubble correction or the consistent reading keeps the code within 1 LSB. Slices 7
+       and 8 both clocked 0.5 ns late give at most 2 LSB on both ranges, with 38 and 52 samples off, so the row fails as it should. A single late slice is therefore not seen as a
+       failure by these benches, and that part of the finding's test does not hold.
+   * - R6
+     - The reference decoupling was one 10 by 10 um gate, with about 1 kohm of channel at the lowest taps
+       at ss_cold.
+     - medium
+     - 0.81 pF MIM capacitors (``cap_mim_m3_1``, 20 by 20 um) on each reference and on NBIAS, and the
+       kickback bench judges the 31 ladder taps as well as the 30 reference nodes.
+     - ``kickback`` at every corner and both ranges: at most 0.082 LSB on the schematic (commit b736e9d) and 0.083 LSB extracted (CI run of commit e8a7294), both at ss_cold on
+       the 0.6 V range and both on a reference node. The ladder taps stay within 0.035 LSB.
+   * - R7
+     - The dummy slice is exactly balanced and held metastable every cycle.
+     - low
+     - Its references are a segment either side of its inputs on ladder node 16 (taps 15 and 17).
+     - ``power`` gives 4.66 mW on the schematic and 4.99 mW extracted (CI run of commit e8a7294) at tt and ``kickback`` the figures of R6, after the change.
+   * - R8
+     - The offset row measures only slice 8.
+     - low
+     - Offsets at positions 1, 8 and 15, 30 samples at tt, and the offset row at the worst.
+     - Schematic, tt, 30 samples, with the latch of commit b736e9d (``offset_slice1``, ``offset_slice8`` and
+       ``offset``): sigma 3.60 mV at slice 1, 2.64 mV at slice 8 and 2.74 mV at slice 15. With the first
+       buffered latch (commit f56f765) the same benches gave 2.68, 3.52 and 3.54 mV, so the order moves with
+       the sampling of 30 draws. The extracted slice at slice 1 gives 3.46 mV (``signoff sim ... offset``,
+       commit 1d32a4b), against 3.60 mV on the schematic, so the extracted fingers with their own mismatch
+       draws agree with the schematic's single devices.
+       The offset rows of both configurations run at slice 1.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+``make crossings`` runs the shortest bench of each block once at the crossings, which are corners of their
+own in ``design/crossings.toml``: slow and cold is the sign-off corner ss_cold (ss, 1.62 V, -20 C, passives
+high), fast and hot at the low supply is ff_hot_1v62 (ff, 1.62 V, 85 C, passives low), and passives against
+transistors are ss_cold_passives_low (ss, 1.62 V, -20 C, passives low) and ff_hot_passives_high (ff, 1.98 V,
+85 C, passives high). The figures below come from that target's benches, run on commit 76e7006 and, for
+the latency bench after its search was repaired (see the failure notes), on commit e8a7294. The latency and
+kickback benches hold the extracted slice, the others the schematic. The kit has no ff cell library at 1.62 V, so the
+encoder is timed at ff_hot_1v62 with ff_n40C_1v56.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget or row
+     - ss_cold
+     - ff_hot_1v62
+     - ss_cold_passives_low
+     - ff_hot_passives_high
+   * - ``mux_resistance``, worst on-resistance (ohm)
+     - at most 1500
+     - 1396
+     - 728
+     - 1396
+     - 492
+   * - ``preamp_ac``, gain at comparator 1's threshold
+     - 4 at tt
+     - 4.76
+     - 3.26
+     - 3.67
+     - 4.31
+   * - ``preamp_ac``, pole (MHz)
+     - 450 at tt, 380 at ss_cold
+     - 449
+     - 632
+     - 627
+     - 459
+   * - ``clock_skew``, insertion delay (ps), nominal
+     - none
+     - 148
+     - 122
+     - 148
+     - 100
+   * - ``latch_tau`` (ps), worse range
+     - at most 40
+     - 38.1
+     - 29.6
+     - 38.9
+     - 17.0
+   * - ``latency`` (ns), worse range
+     - at most 2.0
+     - 1.551
+     - 0.892
+     - 1.494
+     - 0.639
+   * - ``ladder_settle`` (LSB), worse range
+     - at most 0.1
+     - 0.083
+     - 0.057
+     - 0.084
+     - 0.057
+
+The preamplifier's gain falls to 3.3 with low load resistance (3.31 at ff_hot on the sign-off corners, so the
+crossing adds nothing to it). The gain of 4 is a budget at tt that sets how much of the latch's offset and
+noise reaches the input, and the offset rows are judged at tt. The nominal tree has no skew, because
+every leaf sees the same load.
 
 CPU time of each bench
 ----------------------
 
-Taken from the sign-off run of commit 793fafb with ``signoff run -j 8`` on 8 cores. Each ngspice run uses one
-thread, so the time from a run's first to its last file is used as its CPU time. The whole run took 11.0
-minutes and 71.4 CPU minutes, and the planted fault took 80 s of it.
+Taken from ``.ci/run`` on a clean clone of commit e8a7294 with an empty HOME, on 8 cores with no other
+simulation running. Every bench that holds slices simulates the extracted slice. Each ngspice run uses one
+thread, so the time from a run's first to its last file is used as its CPU time, except for the
+metastability bench, which runs six decks side by side. The whole of CI took 34.9 minutes: 27.9 for the
+rows of ``signoff/blotherm.toml``, 5.2 for its planted fault (the six latency runs again), about one for
+``signoff/slice.toml``, and the rest for the build and unit tests. That is over the 30 minutes that CI aims at, and it
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in sign-off
-     - Minutes a run at tt
+     - Minutes a run at tt (ss_cold where it runs only there)
      - CPU minutes in all
    * - sine
      - 6
-     - 4.3 (1.2 V range)
-     - 23.2
+     - 7.8 (1.2 V range)
+     - 48.9
+   * - linearity
+     - 19 (16 samples, 3 nominal corners)
+     - 4.4 (sample 1)
+     - 55.0
+   * - latency
+     - 6, and 6 more under the planted fault
+     - 5.8 (1.2 V range)
+     - 37.5, and 37.5 under the fault
+   * - metastability
+     - 1 (six decks side by side)
+     - 6.8 at ss_cold
+     - about 41
    * - ramp
      - 6
-     - 2.7 (1.2 V range)
-     - 15.1
-   * - latency
-     - 6
-     - 1.3 (1.2 V range)
-     - 8.1
+     - 5.5 (1.2 V range)
+     - 32.2
    * - kickback
      - 6
-     - 0.9 (1.2 V range)
-     - 5.2
+     - 1.2 (1.2 V range)
+     - 7.3
    * - power
      - 1
-     - 2.6
-     - 2.5
-   * - linearity
-     - 16
-     - 0.6 (sample 1)
-     - 8.7
+     - 7.1
+     - 7.1
+   * - range_toggle
+     - 1
+     - 4.8 at ss_cold
+     - 4.8
    * - offset
      - 30
-     - 0.06 (sample 1)
-     - 1.7
+     - 0.2 (sample 1)
+     - 4.6

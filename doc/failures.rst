@@ -183,7 +183,7 @@ The redrawn latch was aimed at 4 fF of wiring on ON and OP and 8 fF on OUTP and 
 OUTN each have two, while the device terminals on ON and OP add about 4 fF before any wire. Spreading the OUTP
 and OUTN straps from 0.2 to 1.4 um apart saved 0.5 fF each, and moving the cross-coupled columns 1 um closer
 to the axis would save only 0.17 fF. The aims were the layout's own, and the extracted time constant meets
-its 40 ps row (36.5 ps at ss_cold), so the wiring stands as drawn.
+its 40 ps row (38.1 ps at ss_cold), so the wiring stands as drawn.
 
 Planted fault out of reach of the extracted slice
 -------------------------------------------------

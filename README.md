@@ -5,21 +5,30 @@ Blotherm is a 4-bit flash quantizer for the loop of a continuous-time delta-sigm
 binary code reaches the feedback DAC within 2.0 ns, half a period at 250 MS/s. RANGE selects a full scale of
 1.2 V (LSB 75 mV) or 0.6 V (LSB 37.5 mV) peak-to-peak differential.
 
-Fifteen comparator slices and a dummy share a 32-segment res_high_po ladder of 200 ohm segments. Each slice
-selects its two references with lvt transmission gates, compares them with the input in a four-input
-resistively loaded preamplifier (two 40 uA pairs, gain 4), and decides in a StrongARM latch whose NAND SR
-latch drives both rails of the thermometer code. A two-level inverter tree carries CLK to the 16 latches. The
-SystemVerilog encoder corrects single bubbles with a majority of three, folded into four NAND and NOR levels
-that read both rails, and gives offset binary. It reads every even threshold from TB alone, so a slice that
-is still deciding, with both rails high or both low, moves the code by at most 1 LSB.
+Fifteen comparator slices and a dummy share a 32-segment res_high_po ladder of 202 ohm segments. Each slice
+selects its two references with lvt transmission gates, holds each on a 0.81 pF MIM capacitor, compares them
+with the input in a four-input resistively loaded preamplifier (two 40 uA pairs, gain 4 at tt), and decides in
+a StrongARM latch with an lvt cross-coupled pair. Matched 1 um inverters buffer the latch outputs, so the
+latch sees the same load whatever it decided last, and push-pull drivers move both rails of the thermometer
+code at once, with small keepers holding them through reset. A two-level inverter tree carries CLK to the 16
+latches. The SystemVerilog encoder corrects single bubbles with a majority of three, folded into four NAND and
+NOR levels that read both rails, and gives offset binary. It reads every even threshold from TB alone, so a
+slice that is still deciding, with both rails high or both low, moves the code by at most 1 LSB.
 
 ```
-VINP,VINN --100R--> 16 slices: range mux -> preamp -> StrongARM -> SR latch -> T[15:1], TB[15:1]
-VREFT -- ladder, 32 x 200R -- VREFB            (taps to the range muxes)
+VINP,VINN --100R--> 16 slices: range mux -> preamp -> StrongARM -> buffers -> rail drivers -> T[15:1], TB[15:1]
+VREFT -- ladder, 32 x 202R -- VREFB            (taps to the range muxes)
 CLK -> root inverter -> 4 branch inverters -> 16 latch clocks
-IBIAS -> bias master -> NBIAS (decoupled) -> 32 preamp tails
+IBIAS -> bias master -> NBIAS (MIM decoupled) -> 32 preamp tails
 T, TB -> encoder (maj3, thermometer to binary) -> D[3:0] -> feedback DAC
 ```
+
+The comparator slice is drawn by `layout/slice.tcl` with Magic's sky130 device generators: 56.7 by 56.0 um,
+ladder in at the bottom edge and out at the top, so that 16 slices abut in a column. The preamplifier's four
+input devices are fingers in a common-centroid row with dummies at both ends, the tails and the loads sit
+side by side with dummies, and the latch is drawn mirror-symmetric under the preamplifier.
+
+![The drawn comparator slice](doc/slice_layout.png)
 
 ## Ports
 
@@ -36,61 +45,73 @@ T, TB -> encoder (maj3, thermometer to binary) -> D[3:0] -> feedback DAC
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/blotherm.toml` on commit 793fafb, and from the
-schematic: no block is drawn yet, so nothing is extracted. The sign-off verdict of that run was SIGNOFF OPEN,
-because the rows in `signoff/pending` are not built yet. The schematic is simulated with junction areas and
-estimated wire loads, and the encoder runs in ngspice through d_cosim with Verilator.
+The schematic column comes from `signoff sim signoff/blotherm.toml BENCH --schematic` of every row's bench
+at every corner on commit b736e9d, with the offset row at slice 1 from the same command on commit 76e7006.
+The extracted column comes from `.ci/run` on a clean clone of commit e8a7294 (`signoff run signoff/blotherm.toml` and `signoff run signoff/slice.toml`), in which every bench that holds slices simulates the slice
+extracted from `layout/slice.tcl` in that run (capacitance only). Wires between slices, the clock tree and
+the encoder stay estimated in both. The encoder runs in ngspice through d_cosim with Verilator, except in the
+power and metastability benches, which use its kit cells. The schematic column predates the repair of the
+threshold search (see `doc/failures.rst`), which moved the extracted time constant at ss_cold from 36.5 to
+38.1 ps, so its time constants and hysteresis may read slightly low.
 
-| Row | Limit | Worst figure | Where | Source |
+| Row | Limit | Schematic | Extracted slice | Worst corner |
 |---|---|---|---|---|
-| Latency at 8 mV overdrive (SR latch plus encoder in OpenSTA) | at most 2.0 ns | 1.706 ns (0.98 at tt, 0.73 at ff_hot) | ss_cold, 0.6 V range | schematic |
-| Code error, -0.5 dBFS 117.5 MHz sine, 100 samples | at most 1 LSB | 1 LSB | every corner, both ranges | schematic |
-| Code error, slow ramp of 72 samples | at most 1 LSB | 0 LSB | every corner, both ranges | schematic |
-| DNL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.388 LSB | tt | schematic |
-| INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.293 LSB | tt | schematic |
-| Offset sigma of one slice, 30 mismatch samples | at most 4.4 mV | 3.30 mV | tt | schematic |
-| Ladder taps from rest before the next edge | at most 0.1 LSB | 0.082 LSB | ss_cold, 0.6 V range | schematic |
-| Sampling edges after a RANGE change until every reference is within 0.1 LSB of rest | at most 10 | 9 (7 at tt, 6 at ff_hot) | ss_cold, RANGE 0 to 1 | schematic |
-| Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.21 mW | tt | schematic, encoder as kit cells |
-| DNL stretch goal | at most 0.25 LSB | 0.388 LSB, missed | tt | schematic |
-| SNDR, model agreement, encoder bench and reset, flow | see the specification | not built yet | | listed in `signoff/pending` |
+| Latency at 8 mV overdrive (rails plus encoder in OpenSTA) | at most 2.0 ns | 1.444 ns | 1.551 ns (0.880 at tt, 0.637 at ff_hot) | ss_cold |
+| Latch time constant (project row) | at most 40 ps | 29.2 ps | 38.1 ps (22.4 at tt, 22.3 at ff_hot) | ss_cold |
+| Code error, -0.5 dBFS 117.5 MHz sine, 100 samples, read at the DAC's edge | at most 1 LSB | 1 LSB | 1 LSB | every corner, both ranges |
+| Code error, slow ramp of 72 samples, read at the DAC's edge | at most 1 LSB | 0 LSB | 0 LSB | every corner, both ranges |
+| DNL, 0.6 V range, 16 mismatch samples, worse previous decision | at most 0.5 LSB | 0.294 LSB | 0.326 LSB | tt |
+| INL, 0.6 V range, 16 mismatch samples, worse previous decision | at most 0.5 LSB | 0.247 LSB | 0.306 LSB | tt |
+| Offset sigma at slice 1, 30 mismatch samples | at most 4.4 mV | 3.60 mV | 3.46 mV | tt |
+| Offset sigma of the drawn slice alone (`signoff/slice.toml`) | at most 4.4 mV | 3.60 mV (same bench) | 3.46 mV | tt |
+| Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.082 LSB | 0.083 LSB | ss_cold, 0.6 V range |
+| Threshold shift with the previous decision (project row) | at most 0.05 LSB | 0.0094 LSB | 0.0047 LSB | ss_cold |
+| Codes more than 1 LSB off at 1 mV to 1 uV from a threshold (project row) | none | 0 | 0 | ss_cold |
+| Sampling edges after a RANGE change until every reference is within 0.1 LSB (project row) | at most 10 | 9 | 10, at the limit | ss_cold, RANGE 0 to 1 |
+| Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.66 mW | 4.99 mW | tt |
+| DNL stretch goal | at most 0.25 LSB | 0.294 LSB, missed | 0.326 LSB, missed | tt |
+| SNDR, model agreement, encoder bench and reset, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
 
-The latency row adds the encoder's OpenSTA delay at the same corner (0.45 ns at tt_025C_1v80, 0.89 ns at
-ss_n40C_1v60 and 0.29 ns at ff_n40C_1v95 with 5% derate into 20 fF), driven by the SR latch's measured output
-slew, to the transistor delay from the clock pin to both SR rails. The encoder is not routed yet, so its
-wires are not in that figure.
+The latency row adds the encoder's OpenSTA delay at the same corner (0.46 ns at tt_025C_1v80, 0.89 ns at
+ss_n40C_1v60 and 0.30 ns at ff_n40C_1v95 with 5% derate into 20 fF, driven by the SR rails' measured slew) to
+the transistor delay from the clock pin to both rails. The encoder is not routed yet, so its wires are not in
+that figure. The sine and ramp benches register D on a strobe at the DAC's edge less that delay, so they read
+the code that the DAC latches 2.0 ns after the sampling edge.
 
-The RANGE toggle row was added after that run, and its figures come from `signoff sim signoff/blotherm.toml
-range_toggle` at each corner on commit dca14c7. The row is judged at ss_cold only. RANGE changes 150 ps before
-a sampling edge, which counts as the first edge after the change, and the rest values are operating points of
-the whole circuit on each range with the clock stopped.
+The metastability row finds the thresholds of slices 4, 8 and 12 after a preset decision half an LSB away,
+then reads D at the DAC's edge through the encoder's kit cells with the input 1 mV, 100 uV, 10 uV and 1 uV
+either side, after either previous decision. The RANGE toggle row changes RANGE 150 ps before a sampling
+edge, which counts as the first edge after the change, and takes the rest values as operating points of the
+whole circuit on each range with the clock stopped.
 
 ![Codes of the 117.5 MHz sine at tt](doc/sine_tt.png)
 
-The plot shows the codes of that run's sine bench at tt on both ranges against the ideal code at the fitted
-sampling delay (schematic).
+The plot shows the codes of the sine bench at tt on both ranges against the ideal code at the fitted sampling
+delay, from the extracted slice in the CI run of commit e8a7294.
 
 ## Open items
 
 `signoff/pending` lists every row, block and planted fault of the specification that is not built or not met
 yet, with its reason, and `make test` prints it. Not built yet: the Python model and SNDR, the agreement
-bench, the encoder's sign-off testbench, reset test and OpenROAD flow, the drawn and extracted slice,
-and three of the four planted faults. The one planted fault so far crosses the inputs
-of the SR latch's NAND stacks (`tests/faults/crossed_sr_inputs.patch`), and the latency bench catches it.
-The unit tests already run an Icarus testbench of the encoder (`tests/cases/encoder_tb.sv`) on the RTL and on
-the synthesised netlist, with every undecided slice and every single bubble, but it gives no sign-off figure.
+bench, the encoder's sign-off testbench, reset test and OpenROAD flow, and two of the four planted faults.
+The planted faults so far are `tests/faults/crossed_rails.patch`, which crosses comparator 8's rails where
+the core netlist joins them to T8 and TB8 and which the latency bench catches, and `tests/faults/cut_tail.patch`, which cuts the tail
+connection in the layout script and which LVS catches. The unit tests run an Icarus testbench of the encoder
+(`tests/cases/encoder_tb.sv`) on the RTL and on the synthesised netlist, with every slice undecided in both
+states and every single bubble, and fail on an error above 1 LSB. It gives no sign-off figure yet. CI takes about 35 minutes on 8 cores, over
+the 30 minutes it aims at, and that too stands in `signoff/pending`.
 
 ## Known simulator limitation
 
 ngspice's d_cosim can drop an output's change when several queued input times are run in one call and
-another output changes later in the same call. The d_cosim wrapper therefore retimes D on the falling edge of
-CLK, as the feedback DAC does, and the sine and ramp benches read D 1 ns after that edge. The encoder's own
-timing is taken from OpenSTA in the latency bench, not from d_cosim.
+another output changes later in the same call. The d_cosim wrapper therefore registers D on the DAC strobe,
+so its outputs move only at that edge. The encoder's own timing is taken from OpenSTA, not from d_cosim.
 
 ## Getting started
 
 You need the tools of this machine image on PATH: ngspice 45 with d_cosim and its `vlnggen` script, Verilator,
-Yosys, OpenSTA (`sta`), Icarus Verilog, Python 3 with NumPy, and the sky130A PDK under `PDK_ROOT`. You also
+Yosys, OpenSTA (`sta`), Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and the sky130A PDK under
+`PDK_ROOT`. You also
 need `signoff`, the sign-off command installed on this machine, which judges every figure against the
 specification. Only a run whose last line reads SIGNOFF PASS is signed off.
 
@@ -110,7 +131,9 @@ make test
 ```
 
 Both commands install the Python packages that they import (pytest, matplotlib) and build the encoder from
-source first. `make review` repeats the design review runs, and `make tables` rebuilds the sizing tables.
+source first. `make layout` draws the slice into `build/layout/slice.gds` and `make layout-plot` redraws
+`doc/slice_layout.png`. `make review` repeats the design review runs, and `make tables` rebuilds the sizing
+tables.
 `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, which
 are corners of their own in `design/crossings.toml`, so CI never runs them.
 
@@ -118,6 +141,7 @@ are corners of their own in `design/crossings.toml`, so CI never runs them.
 
 | Folder | Content |
 |---|---|
+| `layout/` | the slice's layout script and its plot |
 | `cells/` | the analog blocks, one hand-written SPICE subcircuit a file, and `blotherm_core.py`, which types out the core `blotherm.spice` |
 | `rtl/` | the encoder and its d_cosim wrapper |
 | `flow/` | encoder synthesis, its kit-cell netlist and OpenSTA timing |
