@@ -360,8 +360,11 @@ def convert(design, kit_pins, subckt):
     return [f".subckt {subckt} {header} VDD VSS"] + lines + [f".ends {subckt}"]
 
 
-def logic_depth(design):
-    """Largest number of cells on any path from an input to an output."""
+def cell_levels(design):
+    """The joined nets, the cell driving each net, and a function that gives a cell's logic level.
+
+    A cell fed only by ports and constants is at level 1.
+    """
     nets = Nets()
     for left, right in design["assigns"]:
         nets.join(left, right)
@@ -388,6 +391,12 @@ def logic_depth(design):
         depth[name] = best + 1
         return depth[name]
 
+    return nets, drivers, level
+
+
+def logic_depth(design):
+    """Largest number of cells on any path from an input to an output."""
+    _, _, level = cell_levels(design)
     return max((level(instance) for instance in design["instances"]), default=0)
 
 

@@ -18,27 +18,7 @@ PIN = re.compile(r"\.(\w+)\(((?:[^()]|\([^()]*\))*)\)")
 
 def levels(design):
     """Logic level of every net bit, 0 for ports and constants."""
-    nets = cells_to_spice.Nets()
-    for left, right in design["assigns"]:
-        nets.join(left, right)
-    drivers = {}
-    for instance in design["instances"]:
-        for pin, bit in instance["pins"].items():
-            if pin in cells_to_spice.OUTPUT_PINS and bit is not None:
-                drivers[nets.find(bit)] = instance
-    level = {}
-
-    def cell_level(instance, trail=()):
-        name = instance["name"]
-        if name in level:
-            return level[name]
-        if name in trail:
-            raise cells_to_spice.NetlistError(f"combinational loop through {name}")
-        inputs = [bit for pin, bit in instance["pins"].items()
-                  if pin not in cells_to_spice.OUTPUT_PINS and bit is not None and bit[0] != "const"]
-        level[name] = 1 + max((cell_level(drivers[nets.find(bit)], trail + (name,))
-                               for bit in inputs if nets.find(bit) in drivers), default=0)
-        return level[name]
+    nets, drivers, cell_level = cells_to_spice.cell_levels(design)
 
     def net_level(bit):
         if bit is None or bit[0] == "const" or nets.find(bit) not in drivers:
