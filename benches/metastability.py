@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -100,23 +99,8 @@ def control(lsb, k, previous):
 
 def run_decks(folder, decks):
     """Run the decks side by side, one ngspice thread each, and return their logs."""
-    running = []
-    for name, text in decks.items():
-        path = Path(folder) / f"{name}.sp"
-        path.write_text(text)
-        log = Path(folder) / f"{name}.log"
-        stream = open(log, "w")
-        running.append((log, stream, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                                      stderr=subprocess.STDOUT)))
-    logs = []
-    for log, stream, process in running:
-        code = process.wait()
-        stream.close()
-        text = log.read_text(errors="replace")
-        if code or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", text):
-            raise SystemExit(f"ngspice failed, see {log}")
-        logs.append(text)
-    return logs
+    running = [thresholds.start_ngspice(folder, name, text) for name, text in decks.items()]
+    return [thresholds.finish_ngspice(*started) for started in running]
 
 
 def read_codes(text, vdd):

@@ -18,9 +18,10 @@ FIRST_EDGE = 10e-9
 CLOCK_MIDPOINT = 25e-12
 DAC_EDGE = 2.0e-9
 COMMON_MODE = 1.2
+REFERENCES = [f"{side}{k}" for k in range(1, 16) for side in ("refp", "refn")]
 
 # RANGE toggle: 0.1 LSB of the new range, sampled 50 ps before the clock pin's mid-rail crossing
-LSB = {"wide": 1.2 / 16, "narrow": 0.6 / 16}
+LSB = {"wide": measure.lsb_of(1.2), "narrow": measure.lsb_of(0.6)}
 TOGGLE_LSB = 0.1
 BEFORE_EDGE = 50e-12
 SETTLED_EDGES = 2
@@ -73,9 +74,8 @@ def sine(folder, lsb, vdd):
 
 
 def kickback(folder, lsb, vdd):
-    references = [f"{side}{k}" for k in range(1, 16) for side in ("refp", "refn")]
     ladder = [f"lad{n}" for n in range(1, 32)]
-    taps = references + ladder
+    taps = REFERENCES + ladder
     data = measure.read_wrdata(folder / "kickback_taps.txt", taps)
     operating_point = measure.read_wrdata(folder / "kickback_rest.txt", taps)
     rest = [float(operating_point[tap][0]) for tap in taps]
@@ -83,7 +83,7 @@ def kickback(folder, lsb, vdd):
     # Sample 25 ps ahead of the ten edges that follow a kick
     edges = measure.edge_times(FIRST_EDGE + PERIOD, PERIOD, 10)
     samples = [[float(value) for value in measure.sample(data["time"], data[tap], edges - 25e-12)] for tap in taps]
-    for name, group in (("reference", references), ("ladder", ladder)):
+    for name, group in (("reference", REFERENCES), ("ladder", ladder)):
         rows = [taps.index(tap) for tap in group]
         figure, tap, cycle = measure.settle_error([samples[row] for row in rows], [rest[row] for row in rows], lsb)
         print(f"{name}_settle_lsb = {figure:.4f}")
@@ -96,7 +96,7 @@ def kickback(folder, lsb, vdd):
 
 
 def range_toggle(folder, vdd):
-    taps = [f"{side}{k}" for k in range(1, 16) for side in ("refp", "refn")]
+    taps = REFERENCES
     data = measure.read_wrdata(folder / "range_toggle_taps.txt", ["range", "clk"] + taps)
     rests = {}
     for name in ("wide", "narrow"):

@@ -146,17 +146,28 @@ def search_control(slices, lsb, steps, window=WINDOW):
     return control + [".endc", ".end"]
 
 
-def run_ngspice(folder, name, text):
-    """Run one deck in the bench's folder, and return its log."""
+def start_ngspice(folder, name, text):
+    """Write one deck in the bench's folder and start ngspice on it."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     log = Path(folder) / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    stream = open(log, "w")
+    return log, stream, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(log, stream, process):
+    """Wait for a started deck, and return its log, or stop if ngspice failed."""
+    code = process.wait()
+    stream.close()
     text = log.read_text(errors="replace")
-    if done.returncode or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", text):
+    if code or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", text):
         raise SystemExit(f"ngspice failed, see {log}")
     return text
+
+
+def run_ngspice(folder, name, text):
+    """Run one deck in the bench's folder, and return its log."""
+    return finish_ngspice(*start_ngspice(folder, name, text))
 
 
 def read_thresholds(text, slices):

@@ -269,19 +269,25 @@ def is_monotonic(thresholds):
 
 # Ladder settling after kickback
 
-def settle_error(samples, rest, lsb):
-    """Largest |v - rest| / LSB over taps and cycles, with its tap and cycle index."""
+def tap_deviation(samples, rest, columns):
+    """|v - rest| of tap samples given as taps x columns, with one rest value per tap."""
     samples = np.asarray(samples, dtype=float)
     rest = np.asarray(rest, dtype=float)
     if samples.ndim != 2 or samples.size == 0 or rest.shape != (samples.shape[0],):
-        raise MeasureError(f"need samples as taps x cycles and one rest value per tap, "
+        raise MeasureError(f"need samples as taps x {columns} and one rest value per tap, "
                            f"got {samples.shape} and {rest.shape}")
     if not (np.isfinite(samples).all() and np.isfinite(rest).all()):
         raise MeasureError("tap voltages contain NaN or infinite values")
+    return np.abs(samples - rest[:, np.newaxis])
+
+
+def settle_error(samples, rest, lsb):
+    """Largest |v - rest| / LSB over taps and cycles, with its tap and cycle index."""
+    deviation = tap_deviation(samples, rest, "cycles")
     if not lsb > 0:
         raise MeasureError(f"LSB must be positive, got {lsb}")
 
-    deviation = np.abs(samples - rest[:, np.newaxis]) / lsb
+    deviation = deviation / lsb
     tap, cycle = np.unravel_index(np.argmax(deviation), deviation.shape)
     return float(deviation[tap, cycle]), int(tap), int(cycle)
 
@@ -295,23 +301,16 @@ def settling_edge(samples, rest, tolerance):
     |v - rest| at the last edge outside tolerance (None and 0.0 when every edge is inside). edge is None
     when the last edge is still outside.
     """
-    samples = np.asarray(samples, dtype=float)
-    rest = np.asarray(rest, dtype=float)
-    if samples.ndim != 2 or samples.size == 0 or rest.shape != (samples.shape[0],):
-        raise MeasureError(f"need samples as taps x edges and one rest value per tap, "
-                           f"got {samples.shape} and {rest.shape}")
-    if not (np.isfinite(samples).all() and np.isfinite(rest).all()):
-        raise MeasureError("tap voltages contain NaN or infinite values")
+    deviation = tap_deviation(samples, rest, "edges")
     if not tolerance > 0:
         raise MeasureError(f"tolerance must be positive, got {tolerance}")
 
-    deviation = np.abs(samples - rest[:, np.newaxis])
     outside = np.flatnonzero((deviation > tolerance).any(axis=0))
     if outside.size == 0:
         return 1, None, 0.0
     last = int(outside[-1])
     tap = int(np.argmax(deviation[:, last]))
-    edge = None if last == samples.shape[1] - 1 else last + 2
+    edge = None if last == deviation.shape[1] - 1 else last + 2
     return edge, tap, float(deviation[tap, last])
 
 
