@@ -88,8 +88,8 @@ slice within 0.16 mV of its threshold had not decided when the encoder had to st
 (``nfet_01v8`` needs 0.91 V and ``pfet_01v8`` 1.05 V at gm/ID of 10 in the sizing tables), and they also
 carried the 3 um gates of the NAND SR latch. A first fix with matched buffers but standard devices still gave
 104 ps. The cross-coupled pair is now ``nfet_01v8_lvt`` at L 0.15 um and ``pfet_01v8_lvt`` at L 0.35 um (its
-shortest model), and ON and OP drive only 1 um buffers, which gives 29.3 ps at ss_cold on the schematic
-(``latency``, 0.6 V range).
+shortest model), and ON and OP drive only 1 um buffers, which gives 29.2 ps at ss_cold on the schematic
+(``latency``, 0.6 V range, commit b736e9d) and 38.1 ps on the extracted slice (CI run of commit e8a7294).
 
 Latch memory of its last decision
 ---------------------------------
@@ -98,18 +98,18 @@ The threshold search of the first landing started each step from a fresh operati
 see that the NAND SR latch loaded ON and OP differently in its two states. Searched after a preset decision,
 the thresholds moved by 1.3 mV at tt and 4.15 mV at ff_hot towards the last decision. The buffers of the
 previous note give ON and OP the same load in either state, and the search now presets the previous
-decision both ways and judges the worse. At ss_cold the metastability bench now finds 0.9 mV at slices 4 and 12
-and 0.58 mV at slice 8 on the schematic.
+decision both ways and judges the worse. The search now finds at most 0.35 mV on the schematic (``linearity``,
+commit b736e9d) and 0.18 mV on the extracted slice (CI run of commit e8a7294).
 
 Drawn wiring made the latch too slow
 ------------------------------------
 
 The first drawn slice carried 7.5 fF of wiring on each of ON and OP and about 15 fF on each of OUTP and OUTN.
 Extracted, the latch's time constant was 43.5 ps at ss_cold against the 40 ps row, and the latency 1.822 ns
-on the 0.6 V range. The rail latch, whose second rail waited for the first, was replaced by push-pull
+on the 0.6 V range (``latency`` with the slice drawn at commit 2ec62fa). The rail latch, whose second rail waited for the first, was replaced by push-pull
 drivers that move both rails at once, the lvt pair was widened to 4 um so that the wiring adds less than a
 fifth to its capacitance, and the clock tree's inverters were doubled (insertion delay 301 to 164 ps at
-ss_cold). The schematic then gives 1.455 ns and 29.3 ps at ss_cold.
+ss_cold). The schematic then gives 1.444 ns and 29.2 ps at ss_cold (``latency``, commit b736e9d).
 
 Ladder resistor refused by Magic
 --------------------------------
@@ -130,7 +130,7 @@ Preset edge failures read as a crash
 With the planted fault ``crossed_set_reset``, the latency bench's preset edges could not force a decision,
 and the bench stopped with an error. signoff counts a crash as no catch, so the fault seemed to pass. The
 latency search now reports a failed preset as a search problem and goes on, so the fault shows as a
-failing latency (4.46 ns) rather than a crash.
+failing latency (4.46 ns on the schematic, ``latency`` at commit e7317e5) rather than a crash.
 
 ngspice measurements in control loops
 -------------------------------------
@@ -179,32 +179,34 @@ Latch wiring above its aim
 --------------------------
 
 The redrawn latch was aimed at 4 fF of wiring on ON and OP and 8 fF on OUTP and OUTN, and the extraction gives
-6.8 and 11.3 fF. Each interior strip of the preamplifier's input row carries 2.7 fF of its own, and OUTP and
+6.8 and 11.3 fF (``signoff run signoff/slice.toml`` at commit 91b3b89). Each interior strip of the preamplifier's input row carries 2.7 fF of its own, and OUTP and
 OUTN each have two, while the device terminals on ON and OP add about 4 fF before any wire. Spreading the OUTP
 and OUTN straps from 0.2 to 1.4 um apart saved 0.5 fF each, and moving the cross-coupled columns 1 um closer
 to the axis would save only 0.17 fF. The aims were the layout's own, and the extracted time constant meets
-its 40 ps row (38.1 ps at ss_cold), so the wiring stands as drawn.
+its 40 ps row (38.1 ps at ss_cold, CI run of commit e8a7294), so the wiring stands as drawn.
 
 Planted fault out of reach of the extracted slice
 -------------------------------------------------
 
 The planted fault ``crossed_set_reset`` wired the latch's rail drivers to the opposite rails in
 ``cells/strongarm.spice``. Once every bench took the slice from its layout, the patched schematic no longer
-reached any simulation, and the first whole run on the extracted slice passed the latency row under the fault
-(1.55 ns at ss_cold). The fault now crosses comparator 8's rails in the core netlist
+reached any simulation, and the first whole run on the extracted slice (``signoff run``, commit 76e7006)
+passed the latency row under the fault (1.55 ns at ss_cold). The fault now crosses comparator 8's rails in the core netlist
 (``tests/faults/crossed_rails.patch``), which every bench still reads from ``cells/blotherm.spice``, while a
 change inside the slice is left to LVS, as the planted ``cut_tail`` fault shows.
 
 Threshold search biased by its own presets
 ------------------------------------------
 
-The first whole run on the extracted slice found several thresholds exactly at the ideal value, within one
+The first whole run on the extracted slice (``signoff run``, commit 76e7006) found several thresholds exactly
+at the ideal value, within one
 search step (for example slice 15 at 525.001 mV on the 1.2 V range at every corner, and slice 8 after a 1 at
 -0.0007 mV at ss_cold, against 0.48 mV after a 0). Each preset sat 2 mV beyond the search window, so the
-first step moved the input by up to 47 mV just before its test edge, and about 1% of that step was still on
-the references at the edge (the kickback row allows 0.1 LSB). The first step then took the wrong side of a
-threshold within about 0.5 mV of ideal, and the bisection closed on the ideal value. The latency bench set
+first step moved the input by up to 47 mV just before its test edge. The kickback bench leaves up to 0.9% of
+a full input step on the references at the next edge at ss_cold, which would put about 0.4 mV of that step
+on them. The first step then took the wrong side of a threshold within about 0.5 mV of ideal, and the
+bisection closed on the ideal value. The latency bench set
 its 1 mV and 100 uV cycles from those thresholds, so its time constant read low (36.5 ps at ss_cold against
-38.1 ps with the repaired search). Every preset now lies 2 mV from its own test level, which forces the
+38.1 ps with the repaired search, in the CI run of commit e8a7294). Every preset now lies 2 mV from its own test level, which forces the
 previous decision whenever it matters, and a failed preset is counted only in the steps where the interval
 is within 4 mV.
