@@ -16,9 +16,10 @@ from model import measure  # noqa: E402
 
 COMMON_MODE = 1.20
 
-# 10 steps across 1.2 LSB end within 22 uV of each threshold on the 0.6 V range (0.0006 LSB)
+# 10 steps across 3 LSB end within 55 uV of each threshold on the 0.6 V range (0.0015 LSB). The window
+# reaches a threshold one LSB off, as a tap one node pair away would put it, with room for mismatch.
 STEPS = 10
-WINDOW = 0.6
+WINDOW = 1.5
 OFFSET_SLICE = 8
 
 # Input corners of each search step: preset below, test, preset above, test
@@ -249,6 +250,12 @@ def main():
     print(f"dnl_lsb = {max(result[2] for result in results):.4f}")
     print(f"inl_lsb = {max(result[3] for result in results):.4f}")
     print(f"monotonic = {int(measure.is_monotonic(after0) and measure.is_monotonic(after1))}")
+
+    # Run the model's block runs of this sample and convert the SNDR sine
+    from benches import model_runs
+    from model import blotherm
+    parameters = model_runs.parameters(lsb, after0, after1, Path(os.environ["SIGNOFF_DIR"]).name)
+    blotherm.report(parameters)
 
 
 if __name__ == "__main__":

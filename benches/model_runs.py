@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Block runs behind the model's parameters."""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import thresholds  # noqa: E402
+from model import blotherm, measure  # noqa: E402
+
+SLICES = list(range(1, 16))
+PERIOD = 4e-9
+FIRST_EDGE = 0.5e-9
+CLOCK_MIDPOINT = 25e-12
+BEFORE_EDGE = 50e-12
+TREE_EDGE = 2
+
+# A linear sheet-resistance slope end to end along the ladder (about 0.9 mm). The kit's models carry no
+# gradient, so this is the design's assumption and not a run's figure.
+GRADIENT_SLOPE = 0.01
+LADDER_SPAN = 0.6
+
+# .noise at the slice in the middle of the ladder, latch in reset
+NOISE_SLICE = 8
+NOISE_START, NOISE_STOP = 1e4, 1e11
+
+
+def ladder_taps(lsb):
+    """REFP and REFN ladder nodes of each slice on this range, from the tap map of cells/blotherm.spice."""
+    text = (ROOT / "cells" / "blotherm.spice").read_text()
+    side = "NARROW" if lsb < 0.05 else "WIDE"
+    taps = []
+    for k in SLICES:
+        pair = []
+        for name in (f"REFP_{side}", f"REFN_{side}"):
+            match = re.search(rf"(?im)^r{name}{k}_wire (\S+) {name}{k} ", text)
+            if not match:
+                raise SystemExit(f"cells/blotherm.spice has no wire to {name}{k}")
+            node = match[1].upper()
+            pair.append({"VREFB": 0, "VREFT": 32}.get(node) if node in ("VREFB", "VREFT") else int(node[3:]))
+        taps.append(pair)
+    return taps
+
+
+def patterns(lsb, after0, after1):
+    """Input of each slice at every edge of the kickback run, with the name of the pattern.
+
+    The first two repeat the search's presets, each slice 2 mV beyond its own threshold, so that the kick
+    which the search's thresholds hold can be taken out. Codes 0 to 15 follow, with the shared input at the
+    middle of each code as the whole circuit sees it, and a last edge to read the kick of code 15.
+    """
+    rows = [("search_after0", [low - thresholds.PRESET_DISTANCE for low in after0]),
+            ("search_after1", [high + thresholds.PRESET_DISTANCE for high in after1])]
+    rows += [(f"code{c}", [(c - 7.5) * lsb] * len(SLICES)) for c in range(blotherm.CODES)]
+    return rows + [("last", [7.5 * lsb] * len(SLICES))]
+
+
+def kickback_control(rows, vdd):
+    """Hold each pattern's inputs from just after one falling edge to the next, then save the taps and the tree."""
+    lines = []
+    for i, k in enumerate(SLICES):
+        for source, sign in ((f"vp{k}", 1), (f"vn{k}", -1)):
+            points = []
+            for n, (_, levels) in enumerate(rows):
+                start = 0.0 if n == 0 else FIRST_EDGE + (n - 1) * PERIOD + 2.1e-9
+                end = FIRST_EDGE + n * PERIOD + 2.0e-9
+                level = thresholds.COMMON_MODE + sign * levels[i] / 2
+                points += [f"{start:.4e} {level:.6f}", f"{end:.4e} {level:.6f}"]
+            lines.append(f"alter @{source}[pwl] = [ {' '.join(points)} ]")
+    nodes = ["v(clk)"] + [f"v(xcore.ck{k})" for k in SLICES]
+    nodes += [f"v(xcore.xslice{k}.{side})" for k in SLICES for side in ("refp", "refn")]
+    stop = FIRST_EDGE + (len(rows) - 1) * PERIOD + 0.2e-9
+    return [".control", "set num_threads=1", "save " + " ".join(nodes), f"tran 20p {stop:.4e}",
+            "wrdata blocks.txt " + " ".join(nodes), ".endc", ".end"], [node[2:-1].replace("xcore.", "") for node in nodes]
+
+
+def kickback_and_tree(folder, lsb, vdd, after0, after1, header, netlist):
+    """Reference error at every slice before each edge after each pattern, and each slice's clock delay."""
+    core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), SLICES)
+    lines, _ = thresholds.circuit(netlist, core, ports, SLICES, lsb, vdd)
+    rows = patterns(lsb, after0, after1)
+    control, names = kickback_control(rows, vdd)
+    thresholds.run_ngspice(folder, "blocks", "\n".join(["* kickback and clock tree run of the model",
+                                                        f'.include "{header}"'] + lines + control) + "\n")
+    return read_blocks(folder, rows, names, vdd)
+
+
+def read_blocks(folder, rows, names, vdd):
+    """Kick of each pattern at each slice, and the clock delays, from the kickback run's waveforms."""
+    data = measure.read_wrdata(Path(folder) / "blocks.txt", names)
+
+    # Reference error from rest, which is the operating point with the clock low
+    reads = [FIRST_EDGE + (n + 1) * PERIOD + CLOCK_MIDPOINT - BEFORE_EDGE for n in range(len(rows) - 1)]
+    kick = {}
+    for k in SLICES:
+        rest = data[f"xslice{k}.refp"][0] - data[f"xslice{k}.refn"][0]
+        differential = data[f"xslice{k}.refp"] - data[f"xslice{k}.refn"]
+        values = measure.sample(data["time"], differential, reads) - rest
+        kick[k] = {name: float(value) for (name, _), value in zip(rows, values)}
+
+    # Clock delay of each slice from the CLK pin at one edge
+    after = FIRST_EDGE + TREE_EDGE * PERIOD - 0.2e-9
+    pin = measure.crossing(data["time"], data["clk"], vdd / 2, after, True)
+    delays = []
+    for k in SLICES:
+        leaf = measure.crossing(data["time"], data[f"ck{k}"], vdd / 2, after, True)
+        if pin is None or leaf is None:
+            raise SystemExit(f"the clock of slice {k} did not rise after {after:.3e} s in the kickback run")
+        delays.append(leaf - pin)
+    return kick, delays
+
+
+def noise_control(slice_index):
+    output = f"v(xcore.xslice{slice_index}.outp, xcore.xslice{slice_index}.outn)"
+    return [".control", "set num_threads=1", f"noise {output} vp{slice_index} dec 20 {NOISE_START:g} {NOISE_STOP:g} 1",
+            "setplot noise1", "let gain = onoise_spectrum[0] / inoise_spectrum[0]", "echo noise_gain $&gain",
+            "setplot noise2", "echo noise_output_total $&onoise_total", ".endc", ".end"]
+
+
+def preamp_noise(folder, lsb, vdd, header, netlist):
+    """Input-referred noise of the preamplifier at the latch input, integrated over the whole band.
+
+    The latch is in reset at the operating point, so its own regeneration noise is not in .noise.
+    """
+    core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), [NOISE_SLICE])
+    lines, _ = thresholds.circuit(netlist, core, ports, [NOISE_SLICE], lsb, vdd)
+    lines = [line + " ac 1" if line.startswith(f"vp{NOISE_SLICE} ") else line for line in lines]
+    text = thresholds.run_ngspice(folder, "noise", "\n".join(["* preamplifier noise of the model", f'.include "{header}"']
+                                                            + lines + noise_control(NOISE_SLICE)) + "\n")
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(noise_gain|noise_output_total) (\S+)\s*$", text)}
+    if sorted(found) != ["noise_gain", "noise_output_total"]:
+        raise SystemExit("the noise run printed no gain or total, see noise.log")
+    if not found["noise_gain"] > 0 or not found["noise_output_total"] > 0:
+        raise SystemExit(f"the noise run gave gain {found['noise_gain']} and total {found['noise_output_total']}")
+    # ngspice's integrated total is already in volts rms
+    return found["noise_output_total"] / found["noise_gain"], found["noise_gain"]
+
+
+def parameters(lsb, after0, after1, run):
+    """Run the kickback, tree and noise decks of this corner and sample, and gather the model's parameters."""
+    header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    print("model: kickback and clock tree run", flush=True)
+    kick, delays = kickback_and_tree(folder, lsb, vdd, after0, after1, header, netlist)
+    print("model: preamplifier noise run", flush=True)
+    sigma, gain = preamp_noise(folder, lsb, vdd, header, netlist)
+    print(f"model: preamplifier gain {gain:.3f} at {NOISE_START:g} Hz in the noise run", flush=True)
+
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    table = {
+        "corner": corner, "fullscale": 16 * lsb,
+        "thresholds": {"source": f"threshold search of {run} (search.log)",
+                       "after0_v": list(after0), "after1_v": list(after1)},
+        "gradient": {"source": f"assumed {GRADIENT_SLOPE:.0%} slope end to end, applied to the tap map of "
+                               "cells/blotherm.spice", "slope": GRADIENT_SLOPE, "span_v": LADDER_SPAN,
+                     "taps": ladder_taps(lsb)},
+        "skew": {"source": f"clock tree of the kickback run of {run} (blocks.log)", "delay_s": delays},
+        "kickback": {"source": f"kickback run of {run} (blocks.log)",
+                     "previous_code_v": [[kick[k][f"code{c}"] for c in range(blotherm.CODES)] for k in SLICES],
+                     "search_after0_v": [kick[k]["search_after0"] for k in SLICES],
+                     "search_after1_v": [kick[k]["search_after1"] for k in SLICES]},
+        "noise": {"source": f".noise of slice {NOISE_SLICE}'s preamplifier at the latch input, latch in reset, "
+                            f"{run} (noise.log)", "sigma_v": sigma},
+    }
+    path = Path(folder) / "model_parameters.json"
+    path.write_text(json.dumps(table, indent=1) + "\n")
+    return blotherm.Parameters.read(path)
