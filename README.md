@@ -70,7 +70,8 @@ threshold search (see `doc/failures.rst`), which moved the extracted time consta
 | Sampling edges after a RANGE change until every reference is within 0.1 LSB (project row) | at most 10 | 9 | 10, at the limit | ss_cold, RANGE 0 to 1 |
 | Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.66 mW | 4.99 mW | tt |
 | DNL stretch goal | at most 0.25 LSB | 0.294 LSB, missed | 0.326 LSB, missed | tt |
-| SNDR, model agreement, encoder bench and reset, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
+| SNDR at the 0.6 V range, model with mismatch | at least 24 dB | 25.38 to 25.62 dB over 2 samples (model, thresholds of the extracted slice) | not yet run in CI | tt, `signoff sim linearity --samples 2` on commit 8976fea |
+| Model agreement, encoder bench and reset, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
 
 The latency row adds the encoder's OpenSTA delay at the same corner (0.46 ns at tt_025C_1v80, 0.89 ns at
 ss_n40C_1v60 and 0.30 ns at ff_n40C_1v95 with 5% derate into 20 fF, driven by the SR rails' measured slew) to
@@ -92,9 +93,14 @@ delay, from the extracted slice in the CI run of commit e8a7294.
 ## Open items
 
 `signoff/pending` lists every row, block and planted fault of the specification that is not built or not met
-yet, with its reason, and `make test` prints it. Not built yet: the Python model and SNDR, the agreement
-bench, the encoder's sign-off testbench, reset test and OpenROAD flow, and two of the four planted faults.
-The planted faults so far are `tests/faults/crossed_rails.patch`, which crosses comparator 8's rails where
+yet, with its reason, and `make test` prints it. The model (`model/blotherm.py`) takes its thresholds from
+the linearity bench's own search, its kickback and clock skew from a kickback run of the 15 slices, and its
+noise from .noise of the preamplifier at the latch input, which is an estimate because ngspice has no
+periodic noise analysis. A linear sheet-resistance gradient of 1% along the ladder is an assumption, and it
+cancels on the symmetric tap pairs. Not built yet: the agreement bench, the encoder's sign-off testbench,
+reset test and OpenROAD flow, and the maj3 fault. The planted faults so far are
+`tests/faults/moved_tap.patch`, which moves comparator 14's narrow REFP tap two nodes up and fails the sndr
+row (22.18 dB in a 2-sample `signoff sim linearity` of the patched copy), `tests/faults/crossed_rails.patch`, which crosses comparator 8's rails where
 the core netlist joins them to T8 and TB8 and which the latency bench catches, and `tests/faults/cut_tail.patch`, which cuts the tail
 connection in the layout script and which LVS catches. The unit tests run an Icarus testbench of the encoder
 (`tests/cases/encoder_tb.sv`) on the RTL and on the synthesised netlist, with every slice undecided in both
