@@ -82,39 +82,14 @@ def spectrum(parameters_path, output, title):
     print(f"sndr_db = {value:.3f}")
 
 
-def latency(runs, output, title):
-    """Rail delay against overdrive at each corner, with the line of the latch's time constant."""
-    figure, axis = plt.subplots(figsize=(7, 3.6))
-    for index, folder in enumerate(sorted(Path(runs).glob("*fullscale_0.6*"))):
-        found = figures(folder / "command.log")
-        points = sorted((float(name.split("_")[3]) * 1e-6, value) for name, value in found.items()
-                        if re.fullmatch(r"delay_\d+_overdrive_\d+_uv_ns", name))
-        if not points or "tau_ps" not in found:
-            raise SystemExit(f"{folder}: no delays against overdrive")
-        overdrive, delay = (np.array(column) for column in zip(*points))
-        tau = found["tau_ps"] * 1e-3
-        line = np.logspace(-6, np.log10(8e-3), 20)
-        reference = delay[overdrive.argmax()]
-        corner = folder.name.split("_fullscale")[0]
-        axis.semilogx(overdrive * 1e3, delay, "o", color=f"C{index}", label=f"{corner}, rail delay")
-        axis.semilogx(line * 1e3, reference + tau * np.log(8e-3 / line), "--", color=f"C{index}", linewidth=0.8,
-                      label=f"{corner}, tau {tau * 1e3:.1f} ps")
-    axis.set_xlabel("overdrive (mV)")
-    axis.set_ylabel("SR rail delay (ns)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    axis.set_title(f"0.6 V range, {title}", fontsize=9)
-    save(figure, output)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["linearity", "spectrum", "latency"])
+    parser.add_argument("plot", choices=["linearity", "spectrum"])
     parser.add_argument("source", help="a bench's run folder, or the model's parameter file")
     parser.add_argument("output")
     parser.add_argument("--title", default="", help="the run that made the figures")
     arguments = parser.parse_args()
-    {"linearity": linearity, "spectrum": spectrum, "latency": latency}[arguments.plot](
+    {"linearity": linearity, "spectrum": spectrum}[arguments.plot](
         arguments.source, arguments.output, arguments.title)
 
 

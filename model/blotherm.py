@@ -86,6 +86,7 @@ class Parameters:
                 or any(not isinstance(n, int) or not 0 <= n <= LADDER_NODES for pair in taps for n in pair)):
             raise ParameterError(f"gradient.taps must be {SLICES} pairs of ladder nodes 0..{LADDER_NODES}")
         self.taps = np.array(taps)
+        self.gradient = gradient_shift(self)
 
         skew = _section(table, "skew")
         self.clock_delay = _vector(skew, "delay_s", SLICES, "skew")
@@ -164,7 +165,7 @@ def thresholds(parameters, previous_code, previous_decisions):
     """
     searched = np.where(previous_decisions, parameters.after1, parameters.after0)
     search_kick = np.where(previous_decisions, parameters.kick_search1, parameters.kick_search0)
-    return searched - search_kick + parameters.kick[:, previous_code] + gradient_shift(parameters)
+    return searched - search_kick + parameters.kick[:, previous_code] + parameters.gradient
 
 
 # Bubble correction and encoder
@@ -290,7 +291,7 @@ def report(parameters, seed=SEED):
     print(f"model: noise {parameters.noise * 1e6:.1f} uV rms is an estimate from .noise, because ngspice has no "
           "periodic noise analysis")
     value, codes = sndr(parameters, seed=seed)
-    print(f"model_gradient_max_lsb = {np.abs(gradient_shift(parameters)).max() / parameters.lsb:.4f}")
+    print(f"model_gradient_max_lsb = {np.abs(parameters.gradient).max() / parameters.lsb:.4f}")
     print(f"model_skew_ps = {np.ptp(parameters.clock_delay) * 1e12:.2f}")
     print(f"model_kickback_max_lsb = {np.abs(parameters.kick).max() / parameters.lsb:.4f}")
     print(f"model_noise_uv = {parameters.noise * 1e6:.2f}")
