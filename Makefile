@@ -7,6 +7,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIG := signoff/blotherm.toml
 CROSSINGS := design/crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high
+ENCODER_NETS_RUN := build/signoff/blotherm.sim.power_encoder_nets/spec/power_encoder_nets/tt_fullscale_1.2
+NO_ENCODER_RUN := build/signoff/blotherm.sim.power_no_encoder/spec/power_no_encoder/tt_fullscale_1.2
 
 .PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review crossings clean
 
@@ -60,6 +62,10 @@ review: all
 	signoff sim $(CONFIG) slice_headroom --corner tt,ss_cold --schematic
 	signoff sim $(CONFIG) clock_skew --corner tt,ss_cold,ff_hot -j 2
 	signoff sim $(CONFIG) clock_skew --corner tt --samples 30 -j 2 --out build/signoff/blotherm.sim.clock_skew_mismatch
+	$(PYTHON) benches/review/encoder_charge.py probes
+	signoff sim $(CONFIG) power_encoder_nets --corner tt --at fullscale=1.2
+	signoff sim $(CONFIG) power_no_encoder --corner tt --at fullscale=1.2
+	$(PYTHON) benches/review/encoder_charge.py compare $(ENCODER_NETS_RUN) $(NO_ENCODER_RUN)
 
 # The shortest bench of each block at the crossings of the specification's ranges, outside CI
 # The latency bench gives the latch time constant of the latch_tau row too.
