@@ -70,7 +70,7 @@ threshold search (see `doc/failures.rst`), which moved the extracted time consta
 | Sampling edges after a RANGE change until every reference is within 0.1 LSB (project row) | at most 10 | 9 | 10, at the limit | ss_cold, RANGE 0 to 1 |
 | Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.66 mW | 4.99 mW | tt |
 | DNL stretch goal | at most 0.25 LSB | 0.294 LSB, missed | 0.326 LSB, missed | tt |
-| SNDR, model agreement, encoder bench and reset, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
+| SNDR, model agreement, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
 
 The latency row adds the encoder's OpenSTA delay at the same corner (0.46 ns at tt_025C_1v80, 0.89 ns at
 ss_n40C_1v60 and 0.30 ns at ff_n40C_1v95 with 5% derate into 20 fF, driven by the SR rails' measured slew) to
@@ -84,6 +84,19 @@ either side, after either previous decision. The RANGE toggle row changes RANGE 
 edge, which counts as the first edge after the change, and takes the rest values as operating points of the
 whole circuit on each range with the clock stopped.
 
+The encoder rows come from Icarus, which runs each testbench on the RTL and on the synthesised netlist with the
+kit's functional cell models. The testbench compares D with a reference model that applies maj3 with the fixed
+ends to the thermometer code and counts the ones. A slice with both rails high or both low may be read either
+way, so the model then accepts every code from the lowest to the highest that its readings give. A vector that
+maj3 leaves with a bubble under some reading has no promised code and is checked for a known D only. The
+testbench runs every thermometer code, every slice undecided in both states at every code, every single
+bubble, and 20000 random array outputs (seed 1), in which each slice trips at its own threshold plus a normal
+error of 0.5 LSB sigma and stays undecided within 0.15 LSB of it. The reset test powers up with every rail
+unknown, lets the slices settle one at a time in a random order, each low, high or undecided with both rails
+high, and counts the D bits that are still X or Z. On commit a34c008 (`signoff sim signoff/blotherm.toml
+encoder` and `encoder_reset`) the testbench found no code outside the model's in 20736 cases, none of them
+without a promised code, and the reset test no unknown bit in 17780 checks, on each of the two designs.
+
 ![Codes of the 117.5 MHz sine at tt](doc/sine_tt.png)
 
 The plot shows the codes of the sine bench at tt on both ranges against the ideal code at the fitted sampling
@@ -93,12 +106,12 @@ delay, from the extracted slice in the CI run of commit e8a7294.
 
 `signoff/pending` lists every row, block and planted fault of the specification that is not built or not met
 yet, with its reason, and `make test` prints it. Not built yet: the Python model and SNDR, the agreement
-bench, the encoder's sign-off testbench, reset test and OpenROAD flow, and two of the four planted faults.
-The planted faults so far are `tests/faults/crossed_rails.patch`, which crosses comparator 8's rails where
-the core netlist joins them to T8 and TB8 and which the latency bench catches, and `tests/faults/cut_tail.patch`, which cuts the tail
-connection in the layout script and which LVS catches. The unit tests run an Icarus testbench of the encoder
-(`tests/cases/encoder_tb.sv`) on the RTL and on the synthesised netlist, with every slice undecided in both
-states and every single bubble, and fail on an error above 1 LSB. It gives no sign-off figure yet. CI takes about 35 minutes on 8 cores, over
+bench, the encoder's OpenROAD flow, and one of the four planted faults. The planted faults so far are
+`tests/faults/crossed_rails.patch`, which crosses comparator 8's rails where the core netlist joins them to
+T8 and TB8 and which the latency bench catches, `tests/faults/cut_tail.patch`, which cuts the tail
+connection in the layout script and which LVS catches, and `tests/faults/maj3_middle.patch`, which reduces
+the encoder's maj3 to its middle input and which the encoder testbench catches (1028 failing cases over
+both designs in a patched copy). CI takes about 35 minutes on 8 cores, over
 the 30 minutes it aims at, and that too stands in `signoff/pending`.
 
 ## Known simulator limitation
