@@ -73,8 +73,15 @@ name their runs, and say whether each figure comes from the schematic or from th
      - Under d_cosim the encoder draws no supply current, so a power figure leaves it out.
      - low
      - The power deck uses the synthesised encoder as kit cells with 20 fF on each D.
-     - ``benches/power.sp`` does so, and gives 4.21 mW at tt (sign-off run of commit 793fafb). The run
-       with and without the encoder is not made yet.
+     - ``benches/power.sp`` does so, and gives 4.21 mW at tt (sign-off run of commit 793fafb).
+       ``power_encoder_nets`` and ``power_no_encoder`` at tt with the extracted slice (commit a34c008):
+       4.994 mW with the encoder, as in ``power``, and 4.865 mW without it, a difference of 0.129 mW. The
+       switched charge of the encoder's 84 nets in that run (rises through 40% and 60% of VDD, each drawing
+       C VDD, C from the tt Liberty pins plus the 20 fF loads) gives 0.120 mW, 7% below. With the cells'
+       internal and short-circuit energy from the Liberty's internal power tables (a rise and a fall per
+       counted rise, 0.1 ns input slew) the estimate is 0.151 mW, 17% above. The difference agrees with the
+       switched charge within 10%, so the deck sees the encoder. The rails' share falls short (0.048 mW
+       drawn from VDD against 0.062 mW estimated), and the cause was not isolated.
    * - R1
      - The latency bench adds the transistor delay to OpenSTA of the unrouted encoder, while the flow
        times the routed encoder from a fixed arrival, so both rows can pass while the real path is over
@@ -102,8 +109,9 @@ name their runs, and say whether each figure comes from the schematic or from th
      - high
      - Matched 1 um inverters buffer ON and OP, an lvt cross-coupled pair regenerates, and push-pull
        drivers with keepers drive both rails. The encoder reads every even threshold from TB alone.
-     - ``tests/test_encoder_tb.py`` runs 736 Icarus cases (every slice undecided both ways at every code,
-       every single bubble) on the RTL and on the synthesised netlist: no error above 1 LSB. Time constant
+     - The ``encoder`` bench runs 20736 Icarus cases (every slice undecided both ways at every code, every
+       single bubble, 20000 random array outputs) on the RTL and on the synthesised netlist, and finds no D
+       outside the reference model's codes (commit a34c008). Time constant
        (``latency``): 29.2 ps at ss_cold, 18.8 ps at tt and 13.9 ps at ff_hot on the schematic (commit b736e9d);
        38.1 ps at ss_cold, 22.4 ps at tt and 22.3 ps at ff_hot with the extracted slice (CI run of commit e8a7294), and at most
        38.9 ps at the crossings. The latency is 1.551 ns at ss_cold extracted (1.444 ns schematic). ``metastability`` at ss_cold, 48 codes at 1 mV to 1 uV from slices 4, 8 and

@@ -34,7 +34,8 @@ HIGH_LEVEL = 0.6
 # Input slews at which the Liberty internal power is read, in ns; the middle one is the estimate
 SLEWS_NS = (0.05, 0.1, 0.2)
 
-SUPPLIES = ["vdd", "i_vdd", "vdd_again", "i_vdd_encoder", "vref", "i_vref"]
+# The ladder current is counted as drawn from VDD, as in the power bench
+SUPPLIES = ["vdd", "i_vdd", "vdd_encoder", "i_vdd_encoder", "vdd_ladder", "i_vref"]
 
 
 class Netlist:
@@ -205,7 +206,7 @@ def charge(arguments):
     # Supply power of the whole circuit and of the encoder's own source
     data, total = supply_power(folder, SUPPLIES)
     vdd = float(np.mean(window(data["time"], data["vdd"])))
-    encoder_supply = measure.average_power(data["time"], data["vdd_again"], data["i_vdd_encoder"], START, STOP)
+    encoder_supply = measure.average_power(data["time"], data["vdd_encoder"], data["i_vdd_encoder"], START, STOP)
     print(f"power_mw = {total * 1e3:.4f}")
     print(f"encoder_supply_mw = {encoder_supply * 1e3:.4f}")
 
@@ -262,7 +263,7 @@ def charge(arguments):
     print(f"internal_mw = {internal[1] * 1e3:.4f}")
     print(f"internal_low_slew_mw = {internal[0] * 1e3:.4f}")
     print(f"internal_high_slew_mw = {internal[2] * 1e3:.4f}")
-    print(f"leakage_mw = {leakage * 1e3:.6f}")
+    print(f"leakage_nw = {leakage * 1e9:.3f}")
     print(f"estimate_mw = {(rails_power + inner_power + internal[1] + leakage) * 1e3:.4f}")
     print(f"encoder_estimate_mw = {(inner_power + internal[1] + leakage) * 1e3:.4f}")
 
@@ -276,7 +277,7 @@ def charge(arguments):
 
 def compare(arguments):
     _, with_encoder = supply_power(Path(arguments.with_encoder), SUPPLIES)
-    _, without = supply_power(Path(arguments.without_encoder), ["vdd", "i_vdd", "vref", "i_vref"])
+    _, without = supply_power(Path(arguments.without_encoder), ["vdd", "i_vdd", "vdd_ladder", "i_vref"])
     print(f"power_with_encoder_mw = {with_encoder * 1e3:.4f}")
     print(f"power_without_encoder_mw = {without * 1e3:.4f}")
     print(f"difference_mw = {(with_encoder - without) * 1e3:.4f}")
