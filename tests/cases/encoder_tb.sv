@@ -48,7 +48,7 @@ module encoder_tb;
   // the accepted set is exactly those readings' codes. A vector that maj3 leaves with a bubble under some
   // reading has no promised code, and only a known D is required of it.
   task automatic reference(input logic [15:1] t_in, input logic [15:1] tb_in,
-                                    output int lowest, output int highest, output bit promised);
+                          output int lowest, output int highest, output bit promised);
     logic [15:1] undecided;
     logic [15:1] reading;
     int          code;
@@ -173,8 +173,7 @@ module encoder_tb;
       code_milli = $dist_uniform(seed, 0, 15999);
       draw(code_milli);
       ones = $countones(t);
-      if (t & tb) with_undecided++;
-      else if (~(t ^ tb)) with_undecided++;
+      if (~(t ^ tb)) with_undecided++;
       else if (t != thermometer(ones)) with_bubble++;
       check($sformatf("random %0d", n), code_milli / 1000, 0);
     end
