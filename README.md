@@ -71,7 +71,7 @@ threshold search (see `doc/failures.rst`), which moved the extracted time consta
 | Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.66 mW | 4.99 mW | tt |
 | DNL stretch goal | at most 0.25 LSB | 0.294 LSB, missed | 0.326 LSB, missed | tt |
 | SNDR at the 0.6 V range, model with mismatch | at least 24 dB | 25.38 to 25.62 dB over 2 samples (model, thresholds of the extracted slice) | not yet run in CI | tt, `signoff sim linearity --samples 2` on commit 8976fea |
-| Model agreement, encoder bench and reset, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
+| Model agreement, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
 
 The latency row adds the encoder's OpenSTA delay at the same corner (0.46 ns at tt_025C_1v80, 0.89 ns at
 ss_n40C_1v60 and 0.30 ns at ff_n40C_1v95 with 5% derate into 20 fF, driven by the SR rails' measured slew) to
@@ -84,6 +84,19 @@ then reads D at the DAC's edge through the encoder's kit cells with the input 1 
 either side, after either previous decision. The RANGE toggle row changes RANGE 150 ps before a sampling
 edge, which counts as the first edge after the change, and takes the rest values as operating points of the
 whole circuit on each range with the clock stopped.
+
+The encoder rows come from Icarus, which runs each testbench on the RTL and on the synthesised netlist with the
+kit's functional cell models. The testbench compares D with a reference model that applies maj3 with the fixed
+ends to the thermometer code and counts the ones. A slice with both rails high or both low may be read either
+way, so the model then accepts every code from the lowest to the highest that its readings give. A vector that
+maj3 leaves with a bubble under some reading has no promised code and is checked for a known D only. The
+testbench runs every thermometer code, every slice undecided in both states at every code, every single
+bubble, and 20000 random array outputs (seed 1), in which each slice trips at its own threshold plus a normal
+error of 0.5 LSB sigma and stays undecided within 0.15 LSB of it. The reset test powers up with every rail
+unknown, lets the slices settle one at a time in a random order, each low, high or undecided with both rails
+high, and counts the D bits that are still X or Z. On commit a34c008 (`signoff sim signoff/blotherm.toml
+encoder` and `encoder_reset`) the testbench found no code outside the model's in 20736 cases, none of them
+without a promised code, and the reset test no unknown bit in 17780 checks, on each of the two designs.
 
 ![Codes of the 117.5 MHz sine at tt](doc/sine_tt.png)
 
