@@ -7,8 +7,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIG := signoff/blotherm.toml
 CROSSINGS := design/crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high
+FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review crossings clean
+.PHONY: all setup netlists encoder flow tables layout layout-plot test signoff sine review crossings clean
 
 all: netlists
 
@@ -16,13 +17,17 @@ all: netlists
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
-# The probe files take the encoder's pin load from its timing report
-netlists: encoder
+# The probe files take the encoder's pin load and delays from the routed encoder's timing reports
+netlists: flow
 	$(PYTHON) cells/blotherm_core.py
 	$(PYTHON) benches/make_probes.py
 
 encoder:
 	bash flow/build_encoder.sh
+
+# The encoder through the stock OpenROAD flow, build/flow, then timed at every corner
+flow: encoder
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) NUM_CORES=2 bash flow/route_encoder.sh
 
 tables:
 	$(PYTHON) design/tables.py

@@ -113,7 +113,7 @@ def main():
     print(f"wrong_decisions = {wrong}")
     print(f"tau_ps = {worst_tau * 1e12:.2f}")
 
-    # Add the encoder from OpenSTA at this corner, driven by the measured rail slew.
+    # Add the routed encoder, timed by OpenSTA with its SPEF at this corner and driven by the measured rail slew.
     # With no decision right there is no slew, so the encoder is timed with 100 ps.
     slew = worst_slew if worst_slew > 0 else 100e-12
     done = subprocess.run([sys.executable, str(ROOT / "flow/encoder_delay.py"), os.environ["SIGNOFF_CORNER"],

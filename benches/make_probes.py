@@ -14,9 +14,9 @@ ENCODER_TIMING = HERE.parent / "build" / "encoder" / "encoder_delay_tt.txt"
 
 
 def encoder_input():
-    """Largest Liberty pin load of any T or TB net of the synthesised encoder at tt, put on every rail."""
+    """Largest Liberty pin load of any T or TB net of the routed encoder at tt, put on every rail."""
     if not ENCODER_TIMING.is_file():
-        raise SystemExit(f"{ENCODER_TIMING} is missing: build the encoder first (make encoder)")
+        raise SystemExit(f"{ENCODER_TIMING} is missing: route the encoder first (make flow)")
     return f"{round(measure.figure_from(ENCODER_TIMING.read_text(), 'encoder_input_cap_ff'))}f"
 
 
@@ -28,12 +28,12 @@ def encoder_load():
 
 
 def encoder_delays():
-    """OpenSTA delay of the synthesised encoder at each corner, in ns, from the build's timing reports."""
+    """OpenSTA delay of the routed encoder with its SPEF at each corner, in ns, from the build's timing reports."""
     delays = {}
     for corner in ("tt", "ss_cold", "ff_hot"):
         report = ENCODER_TIMING.with_name(f"encoder_delay_{corner}.txt")
         if not report.is_file():
-            raise SystemExit(f"{report} is missing: build the encoder first (make encoder)")
+            raise SystemExit(f"{report} is missing: route the encoder first (make flow)")
         delays[corner] = measure.figure_from(report.read_text(), "encoder_delay_ns")
     return delays
 

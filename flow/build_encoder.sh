@@ -11,7 +11,7 @@ if [[ -z "${PDK_ROOT:-}" || ! -d "$PDK_ROOT/sky130A" ]]; then
   echo "build_encoder: PDK_ROOT does not point at a sky130A install" >&2
   exit 1
 fi
-for tool in yosys sta ngspice verilator g++ python3; do
+for tool in yosys ngspice verilator g++ python3; do
   if ! command -v "$tool" > /dev/null; then
     echo "build_encoder: $tool not found" >&2
     exit 1
@@ -57,11 +57,5 @@ if ! grep -q ' T Cosim_setup$' <<< "$symbols"; then
 fi
 mv "$out/cosim/.so" "$out/encoder_cosim.so"
 echo "build_encoder: wrote build/encoder/encoder_cosim.so"
-
-# Time the netlist at the three corners
-for corner in tt ss_cold ff_hot; do
-  python3 "$root/flow/encoder_delay.py" "$corner" > "$out/encoder_delay_$corner.txt"
-  grep -E '^encoder_(delay_ns|input_cap_ff) =' "$out/encoder_delay_$corner.txt" | sed "s/^/build_encoder: $corner /"
-done
 
 echo "build_encoder: done"

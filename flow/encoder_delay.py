@@ -9,6 +9,7 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROUTED = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "encoder", "base")
 CORNERS = {
     "tt": "tt_025C_1v80",
     "ss_cold": "ss_n40C_1v60",
@@ -30,7 +31,7 @@ if {[catch {
   read_liberty {%(liberty)s}
   read_verilog {%(netlist)s}
   link_design %(top)s
-  set_cmd_units -time ns -capacitance pF
+%(parasitics)s  set_cmd_units -time ns -capacitance pF
   set_load %(load)s [all_outputs]
   set_input_transition %(slew)s [all_inputs]
   set_timing_derate -late %(late)s
@@ -58,14 +59,24 @@ exit 0
 """
 
 
+# Stop on any net that the SPEF leaves out, which would be timed with no wire at all
+PARASITICS = """\
+  read_spef {%s}
+  puts "@annotation"
+  report_parasitic_annotation
+  puts "@end"
+"""
+
+
 class DelayError(Exception):
     pass
 
 
-def run_sta(liberty, netlist, top, slew):
+def run_sta(liberty, netlist, top, slew, spef=None):
     script = STA_SCRIPT % {
         "liberty": liberty, "netlist": netlist, "top": top, "load": LOAD_PF,
         "slew": slew, "late": LATE_DERATE, "early": EARLY_DERATE,
+        "parasitics": PARASITICS % spef if spef else "",
     }
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
         handle.write(script)
@@ -86,14 +97,27 @@ def run_sta(liberty, netlist, top, slew):
 
 
 def parse_report(text):
-    """Split the sta output into input net capacitances and output arrivals."""
+    """Split the sta output into input net capacitances, output arrivals and unannotated drivers."""
     capacitance = {}
     arrivals = {}
     reports = {}
+    unannotated = None
     net = None
     path = None
     lines = []
+    annotation = False
     for line in text.splitlines():
+        if line.startswith("@annotation"):
+            annotation, unannotated = True, []
+            continue
+        if annotation:
+            if line.startswith("@end"):
+                annotation = False
+            else:
+                match = re.match(r"Found (\d+) (?:partially )?unannotated drivers\.", line)
+                if match:
+                    unannotated.append(int(match.group(1)))
+            continue
         if line.startswith("@input_net "):
             net = line.split(None, 1)[1]
             continue
@@ -121,10 +145,10 @@ def parse_report(text):
                 values = [float(value) for value in match.groups() if value is not None]
                 capacitance[net] = max(values)
                 net = None
-    return capacitance, arrivals, reports
+    return capacitance, arrivals, reports, unannotated
 
 
-def measure(corner, netlist, slew, top="encoder"):
+def measure(corner, netlist, slew, top="encoder", spef=None):
     if corner not in CORNERS:
         raise DelayError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
     if slew <= 0:
@@ -133,10 +157,16 @@ def measure(corner, netlist, slew, top="encoder"):
         raise DelayError("PDK_ROOT is not set")
     liberty = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
                            f"sky130_fd_sc_hd__{CORNERS[corner]}.lib")
-    for path in (liberty, netlist):
+    for path in (liberty, netlist) + ((spef,) if spef else ()):
         if not os.path.isfile(path):
             raise DelayError(f"{path} not found")
-    capacitance, arrivals, reports = parse_report(run_sta(liberty, os.path.abspath(netlist), top, slew))
+    capacitance, arrivals, reports, unannotated = parse_report(
+        run_sta(liberty, os.path.abspath(netlist), top, slew, spef and os.path.abspath(spef)))
+    if spef and (unannotated is None or len(unannotated) != 2):
+        raise DelayError("no parasitic annotation report from sta")
+    if spef and sum(unannotated):
+        raise DelayError(f"{os.path.basename(spef)} leaves {sum(unannotated)} drivers of {os.path.basename(netlist)} "
+                         "without parasitics")
     if not arrivals:
         raise DelayError("no output arrivals in the sta report")
     if not capacitance:
@@ -145,18 +175,25 @@ def measure(corner, netlist, slew, top="encoder"):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Worst input-to-output delay of the synthesised encoder.")
+    parser = argparse.ArgumentParser(description="Worst input-to-output delay of the encoder.")
     parser.add_argument("corner", help=", ".join(CORNERS))
     parser.add_argument("--slew", type=float, default=0.10, help="input transition in ns (0.10)")
-    parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "encoder", "encoder_synth.v"))
+    parser.add_argument("--netlist", help="gate netlist (default: the routed encoder with its own SPEF)")
+    parser.add_argument("--spef", help="parasitics of --netlist (default: none)")
     parser.add_argument("--top", default="encoder")
     args = parser.parse_args()
+    if args.netlist is None:
+        if args.spef is not None:
+            parser.error("--spef needs --netlist")
+        args.netlist, args.spef = os.path.join(ROUTED, "6_final.v"), os.path.join(ROUTED, "6_final.spef")
 
     try:
-        liberty, capacitance, arrivals, reports = measure(args.corner, args.netlist, args.slew, args.top)
+        liberty, capacitance, arrivals, reports = measure(args.corner, args.netlist, args.slew, args.top, args.spef)
     except DelayError as error:
         sys.exit(f"encoder_delay: {error}")
 
+    wires = f"parasitics from {os.path.relpath(args.spef, ROOT)}" if args.spef else "no wire parasitics"
+    print(f"encoder_delay: {os.path.relpath(args.netlist, ROOT)}, {wires}")
     print(f"encoder_delay: corner {args.corner}, {os.path.basename(liberty)}, input slew {args.slew:g} ns, "
           f"load {LOAD_PF * 1000:.0f} fF, derate {LATE_DERATE}/{EARLY_DERATE}")
     ports = sorted({port for port, _ in arrivals})

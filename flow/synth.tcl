@@ -58,7 +58,8 @@ select -set windows encoder/w:window_n %ci*
 # Map one level at a time.
 # A single ABC run merges the levels into wide OR cells, so each level is
 # cut at its kept nets and mapped alone, which also fixes its drive strength.
-# Each threshold drives up to three windows or outputs, so it gets drive 2.
+# Each threshold drives up to three windows or outputs, so it gets drive 2,
+# and the gates on D get drive 4 for the DAC's 20 fF.
 puts "synth: mapping product terms and threshold pairs"
 abc -liberty $lib {*}[drive_only 1] @products
 puts "synth: mapping groups"
@@ -70,7 +71,7 @@ abc -liberty $lib {*}[drive_only 2] @nors
 puts "synth: mapping windows"
 abc -liberty $lib {*}[drive_only 1] @windows
 puts "synth: mapping output gates"
-abc -liberty $lib {*}[drive_only 2]
+abc -liberty $lib {*}[drive_only 4]
 
 # Flatten and clean up
 setattr -unset keep
