@@ -81,9 +81,20 @@ name their runs, and say whether each figure comes from the schematic or from th
        2.0 ns.
      - high
      - The latency bench times the encoder at the same corner, driven by the SR latch's measured output
-       slew. Once the flow exists, it must time the routed netlist with its parasitics in this bench.
-     - The slew is passed today. The routed netlist is not built yet, so the case is still open and
-       listed in ``signoff/pending``.
+       slew, on the netlist that ``flow/route_encoder.sh`` routes in the stock OpenROAD flow, with the
+       flow's SPEF. The flow's SDC takes the rails' arrival and slew at ss_cold and ff_hot from the same
+       bench, so ``flow_setup_slack`` is 2.0 ns less the latency at ss_cold.
+     - ``signoff sim ... latency`` on the extracted slice: 1.704 ns at ss_cold (rails 0.679 ns, routed
+       encoder 1.025 ns) and 0.689 ns at ff_hot (0.360 and 0.328 ns) on commit 0255a28, against 1.551 and
+       0.637 ns with the synthesised encoder on commit 6fe96ab. ``flow`` on commit 0255a28: no violation,
+       setup slack 0.296 ns at ss_n40C_1v60 and hold slack 1.994 ns at ff_n40C_1v95, with 5% derate.
+       Of the 0.153 ns added at ss_cold, about 0.07 ns comes from the X4 gates on D, which synthesis had
+       mapped at drive 2 before (0.943 against 0.872 ns unrouted), and the rest from the routed wires.
+       The routed encoder is above its 0.90 ns share of the latency budget. The flow starts from the
+       netlist of ``flow/synth.tcl``, because its own synthesis merged the NAND levels and missed setup
+       by 0.16 ns at ss_n40C_1v60 in the flow's own report. The SPEF comes from the platform's one
+       extraction corner and is used at every corner. The sine, ramp and metastability benches, whose
+       strobe now stands earlier by the routed delay, and the crossings were not rerun.
    * - R2
      - No bench is tied to the extracted slice, and the only configuration is of kind models, so a
        schematic latency can pass while the extracted slice misses.

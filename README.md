@@ -70,12 +70,16 @@ threshold search (see `doc/failures.rst`), which moved the extracted time consta
 | Sampling edges after a RANGE change until every reference is within 0.1 LSB (project row) | at most 10 | 9 | 10, at the limit | ss_cold, RANGE 0 to 1 |
 | Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.66 mW | 4.99 mW | tt |
 | DNL stretch goal | at most 0.25 LSB | 0.294 LSB, missed | 0.326 LSB, missed | tt |
-| SNDR, model agreement, encoder bench and reset, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
+| SNDR, model agreement, encoder bench and reset | see the specification | not built yet | not built yet | listed in `signoff/pending` |
 
 The latency row adds the encoder's OpenSTA delay at the same corner (0.46 ns at tt_025C_1v80, 0.89 ns at
 ss_n40C_1v60 and 0.30 ns at ff_n40C_1v95 with 5% derate into 20 fF, driven by the SR rails' measured slew) to
-the transistor delay from the clock pin to both rails. The encoder is not routed yet, so its wires are not in
-that figure. The sine and ramp benches register D on a strobe at the DAC's edge less that delay, so they read
+the transistor delay from the clock pin to both rails. Those encoder figures are for the synthesised netlist.
+The bench now times the netlist routed by the stock OpenROAD flow with its SPEF, which gave 1.704 ns at
+ss_cold and 0.689 ns at ff_hot on the extracted slice (`signoff sim` on commit 0255a28, see R1 of the design
+review). On the same commit the `flow` bench finds no violation in the routed encoder, 0.296 ns of setup
+slack at ss_n40C_1v60 and 1.994 ns of hold slack at ff_n40C_1v95.
+The sine and ramp benches register D on a strobe at the DAC's edge less that delay, so they read
 the code that the DAC latches 2.0 ns after the sampling edge.
 
 The metastability row finds the thresholds of slices 4, 8 and 12 after a preset decision half an LSB away,
@@ -93,7 +97,7 @@ delay, from the extracted slice in the CI run of commit e8a7294.
 
 `signoff/pending` lists every row, block and planted fault of the specification that is not built or not met
 yet, with its reason, and `make test` prints it. Not built yet: the Python model and SNDR, the agreement
-bench, the encoder's sign-off testbench, reset test and OpenROAD flow, and two of the four planted faults.
+bench, the encoder's sign-off testbench and reset test, and two of the four planted faults.
 The planted faults so far are `tests/faults/crossed_rails.patch`, which crosses comparator 8's rails where
 the core netlist joins them to T8 and TB8 and which the latency bench catches, and `tests/faults/cut_tail.patch`, which cuts the tail
 connection in the layout script and which LVS catches. The unit tests run an Icarus testbench of the encoder
@@ -110,8 +114,8 @@ so its outputs move only at that edge. The encoder's own timing is taken from Op
 ## Getting started
 
 You need the tools of this machine image on PATH: ngspice 45 with d_cosim and its `vlnggen` script, Verilator,
-Yosys, OpenSTA (`sta`), Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and the sky130A PDK under
-`PDK_ROOT`. You also
+Yosys, OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow),
+Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and the sky130A PDK under `PDK_ROOT`. You also
 need `signoff`, the sign-off command installed on this machine, which judges every figure against the
 specification. Only a run whose last line reads SIGNOFF PASS is signed off.
 
@@ -144,7 +148,7 @@ are corners of their own in `design/crossings.toml`, so CI never runs them.
 | `layout/` | the slice's layout script and its plot |
 | `cells/` | the analog blocks, one hand-written SPICE subcircuit a file, and `blotherm_core.py`, which types out the core `blotherm.spice` |
 | `rtl/` | the encoder and its d_cosim wrapper |
-| `flow/` | encoder synthesis, its kit-cell netlist and OpenSTA timing |
+| `flow/` | encoder synthesis, its kit-cell netlist, its OpenROAD flow and OpenSTA timing |
 | `benches/` | ngspice decks, the threshold search and the figures of each bench |
 | `model/` | the measurement code |
 | `design/` | the gm/ID, inverter and resistor tables the cells are sized from |
