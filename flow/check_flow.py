@@ -79,7 +79,7 @@ def read_metrics(path, keys):
 def route_drc(reports, logs):
     """Detailed routing violations, from the DRC report and the route metrics, which must agree."""
     text = read_text(os.path.join(reports, "5_route_drc.rpt"))
-    listed = len(re.findall(r"^violation type:", text, re.M))
+    listed = len(re.findall(r"^\s*violation type:", text, re.M))
     if text.strip() and not listed:
         raise FlowError("5_route_drc.rpt holds text but no violation")
     count = read_metrics(os.path.join(logs, "5_2_route.json"),
