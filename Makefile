@@ -9,8 +9,9 @@ CROSSINGS := design/crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high
 ENCODER_NETS_RUN := build/signoff/blotherm.sim.power_encoder_nets/spec/power_encoder_nets/tt_fullscale_1.2
 NO_ENCODER_RUN := build/signoff/blotherm.sim.power_no_encoder/spec/power_no_encoder/tt_fullscale_1.2
+FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review crossings clean
+.PHONY: all setup netlists encoder flow tables layout layout-plot test signoff sine review crossings clean
 
 all: netlists
 
@@ -18,13 +19,17 @@ all: netlists
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
-# The probe files take the encoder's pin load from its timing report
-netlists: encoder
+# The probe files take the encoder's pin load and delays from the routed encoder's timing reports
+netlists: flow
 	$(PYTHON) cells/blotherm_core.py
 	$(PYTHON) benches/make_probes.py
 
 encoder:
 	bash flow/build_encoder.sh
+
+# The encoder through the stock OpenROAD flow, build/flow, then timed at every corner
+flow: encoder
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) NUM_CORES=2 bash flow/route_encoder.sh
 
 tables:
 	$(PYTHON) design/tables.py

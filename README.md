@@ -71,12 +71,16 @@ threshold search (see `doc/failures.rst`), which moved the extracted time consta
 | Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.66 mW | 4.99 mW | tt |
 | DNL stretch goal | at most 0.25 LSB | 0.294 LSB, missed | 0.326 LSB, missed | tt |
 | SNDR at the 0.6 V range, model with mismatch | at least 24 dB | 25.38 to 25.62 dB over 2 samples (model, thresholds of the extracted slice) | not yet run in CI | tt, `signoff sim linearity --samples 2` on commit 8976fea |
-| Model agreement, flow | see the specification | not built yet | not built yet | listed in `signoff/pending` |
+| Model agreement | see the specification | not built yet | not built yet | listed in `signoff/pending` |
 
 The latency row adds the encoder's OpenSTA delay at the same corner (0.46 ns at tt_025C_1v80, 0.89 ns at
 ss_n40C_1v60 and 0.30 ns at ff_n40C_1v95 with 5% derate into 20 fF, driven by the SR rails' measured slew) to
-the transistor delay from the clock pin to both rails. The encoder is not routed yet, so its wires are not in
-that figure. The sine and ramp benches register D on a strobe at the DAC's edge less that delay, so they read
+the transistor delay from the clock pin to both rails. Those encoder figures are for the synthesised netlist.
+The bench now times the netlist routed by the stock OpenROAD flow with its SPEF, which gave 1.704 ns at
+ss_cold and 0.689 ns at ff_hot on the extracted slice (`signoff sim` on commit 0255a28, see R1 of the design
+review). On the same commit the `flow` bench finds no violation in the routed encoder, 0.296 ns of setup
+slack at ss_n40C_1v60 and 1.994 ns of hold slack at ff_n40C_1v95.
+The sine and ramp benches register D on a strobe at the DAC's edge less that delay, so they read
 the code that the DAC latches 2.0 ns after the sampling edge.
 
 The metastability row finds the thresholds of slices 4, 8 and 12 after a preset decision half an LSB away,
@@ -129,8 +133,8 @@ so its outputs move only at that edge. The encoder's own timing is taken from Op
 ## Getting started
 
 You need the tools of this machine image on PATH: ngspice 45 with d_cosim and its `vlnggen` script, Verilator,
-Yosys, OpenSTA (`sta`), Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and the sky130A PDK under
-`PDK_ROOT`. You also
+Yosys, OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow),
+Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and the sky130A PDK under `PDK_ROOT`. You also
 need `signoff`, the sign-off command installed on this machine, which judges every figure against the
 specification. Only a run whose last line reads SIGNOFF PASS is signed off.
 
@@ -163,7 +167,7 @@ are corners of their own in `design/crossings.toml`, so CI never runs them.
 | `layout/` | the slice's layout script and its plot |
 | `cells/` | the analog blocks, one hand-written SPICE subcircuit a file, and `blotherm_core.py`, which types out the core `blotherm.spice` |
 | `rtl/` | the encoder and its d_cosim wrapper |
-| `flow/` | encoder synthesis, its kit-cell netlist and OpenSTA timing |
+| `flow/` | encoder synthesis, its kit-cell netlist, its OpenROAD flow and OpenSTA timing |
 | `benches/` | ngspice decks, the threshold search and the figures of each bench |
 | `model/` | the measurement code |
 | `design/` | the gm/ID, inverter and resistor tables the cells are sized from |
