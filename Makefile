@@ -8,7 +8,7 @@ CONFIG := signoff/blotherm.toml
 CROSSINGS := design/crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high
 
-.PHONY: all setup netlists encoder tables layout layout-plot test signoff sine review crossings clean
+.PHONY: all setup netlists encoder servo tables layout layout-plot test signoff sine review crossings clean
 
 all: netlists
 
@@ -17,12 +17,16 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
 # The probe files take the encoder's pin load from its timing report
-netlists: encoder
+netlists: encoder servo
 	$(PYTHON) cells/blotherm_core.py
 	$(PYTHON) benches/make_probes.py
 
 encoder:
 	bash flow/build_encoder.sh
+
+# Controller of the transition servo, in d_cosim
+servo:
+	bash benches/build_servo.sh
 
 tables:
 	$(PYTHON) design/tables.py
