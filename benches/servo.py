@@ -20,9 +20,9 @@ COMMON_MODE = thresholds.COMMON_MODE
 TRANSITIONS = range(1, 16)
 MIDSCALE = 8
 
-# Bisection in the controller's integer units. 9 steps across +-0.625 LSB end on a 10 unit interval
-# (0.0024 LSB), whose middle is taken. These must match the parameters of servo_controller.sv.
-STEPS = 9
+# Bisection in the controller's integer units. 8 steps across +-0.625 LSB end on a 20 unit interval
+# (0.0049 LSB), whose middle is taken. These must match the parameters of servo_controller.sv.
+STEPS = 8
 HALF_WINDOW = 2560
 UNITS_PER_LSB = 4096
 WARMUP = 2
@@ -102,9 +102,8 @@ def transitions_of(intervals, lsb):
     return found
 
 
-def encoder_parts():
-    """Strobe lines and rail and code bridge models of the sine deck's encoder, from benches/encoder_cosim.spice."""
-    text = (ROOT / "benches" / "encoder_cosim.spice").read_text()
+def encoder_parts(text):
+    """Strobe lines, rail and code bridge models and d_cosim delay of the sine deck's encoder."""
     head, _, body = text.partition(".subckt encoder_cosim ")
     models = [re.search(rf"(?m)^\.model {name} .*$", body) for name in ("rail_bit", "code_level")]
     delay = re.search(r"(?m)^\.model encoder_logic d_cosim .* delay=(\S+)$", body)
@@ -119,7 +118,7 @@ def servo_cosim(lsb):
     The encoder sees exactly the strobe, bridges and delay of the sine deck. The controller reads the
     registered code at the DAC's edge, 2.0 ns after each sampling edge, and sets the next level there.
     """
-    head, models, delay = encoder_parts()
+    head, models, delay = encoder_parts((ROOT / "benches" / "encoder_cosim.spice").read_text())
     rails = [f"t{k}" for k in TRANSITIONS] + [f"tb{k}" for k in TRANSITIONS]
     ordered = [f"tb{k}" for k in reversed(TRANSITIONS)] + [f"t{k}" for k in reversed(TRANSITIONS)]
     codes = [f"d{bit}" for bit in range(4)]

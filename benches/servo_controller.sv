@@ -1,7 +1,7 @@
 // Transition servo controller
 
 module servo_controller #(
-  parameter int STEPS         = 9,
+  parameter int STEPS         = 8,
   parameter int HALF_WINDOW   = 2560,
   parameter int UNITS_PER_LSB = 4096,
   parameter int WARMUP        = 2

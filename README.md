@@ -106,6 +106,8 @@ the 30 minutes it aims at, and that too stands in `signoff/pending`.
 ngspice's d_cosim can drop an output's change when several queued input times are run in one call and
 another output changes later in the same call. The d_cosim wrapper therefore registers D on the DAC strobe,
 so its outputs move only at that edge. The encoder's own timing is taken from OpenSTA, not from d_cosim.
+ngspice 45 also crashes when a circuit holds two d_cosim instances, so the servo search compiles its
+controller and the encoder's wrapper into one model (`benches/servo_cosim.sv`).
 
 ## Getting started
 
