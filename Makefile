@@ -11,7 +11,7 @@ ENCODER_NETS_RUN := build/signoff/blotherm.sim.power_encoder_nets/spec/power_enc
 NO_ENCODER_RUN := build/signoff/blotherm.sim.power_no_encoder/spec/power_no_encoder/tt_fullscale_1.2
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup netlists encoder flow tables layout layout-plot test signoff sine review crossings clean
+.PHONY: all setup netlists encoder flow servo tables layout layout-plot test signoff sine review crossings clean
 
 all: netlists
 
@@ -20,7 +20,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
 # The probe files take the encoder's pin load and delays from the routed encoder's timing reports
-netlists: flow
+netlists: flow servo
 	$(PYTHON) cells/blotherm_core.py
 	$(PYTHON) benches/make_probes.py
 
@@ -30,6 +30,10 @@ encoder:
 # The encoder through the stock OpenROAD flow, build/flow, then timed at every corner
 flow: encoder
 	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) NUM_CORES=2 bash flow/route_encoder.sh
+
+# Controller of the transition servo, in d_cosim
+servo:
+	bash benches/build_servo.sh
 
 tables:
 	$(PYTHON) design/tables.py
