@@ -94,7 +94,7 @@ def main():
     edges = measure.edge_times(FIRST_EDGE, PERIOD, len(OVERDRIVES))
     worst_delay, worst_slew, wrong, worst_tau = 0.0, 0.0, 0, 0.0
     for k in SLICES:
-        delays = {}
+        delays, slowest = {}, {}
         for cycle in range(1, len(OVERDRIVES)):
             clock = measure.crossing(data["time"], data["clk"], vdd / 2, edges[cycle] - 0.5e-9, True)
             if clock is None:
@@ -103,11 +103,16 @@ def main():
             wrong += delay is None
             delay = PERIOD if delay is None else delay
             delays[(OVERDRIVES[cycle], int(cycle % 2 == 0))] = delay
+            slowest[OVERDRIVES[cycle]] = max(slowest.get(OVERDRIVES[cycle], 0.0), delay)
             if cycle in LATENCY_CYCLES:
                 worst_delay, worst_slew = max(worst_delay, delay), max(worst_slew, slew or 0.0)
         tau = time_constant(delays)
         worst_tau = max(worst_tau, tau)
         print(f"tau_{k}_ps = {tau * 1e12:.2f}")
+
+        # Slowest rail delay at each overdrive, for the datasheet's plot
+        for overdrive in sorted(slowest, reverse=True):
+            print(f"delay_{k}_{overdrive * 1e6:.0f}uv_ps = {slowest[overdrive] * 1e12:.1f}")
     print(f"sr_delay_ns = {worst_delay * 1e9:.4f}")
     print(f"sr_slew_ns = {worst_slew * 1e9:.4f}")
     print(f"wrong_decisions = {wrong}")
