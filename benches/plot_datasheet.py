@@ -82,14 +82,43 @@ def spectrum(parameters_path, output, title):
     print(f"sndr_db = {value:.3f}")
 
 
+def latency(runs, output, title):
+    """Slowest rail delay against overdrive for each corner, with the line of the latch's time constant."""
+    folders = sorted(folder for folder in Path(runs).iterdir() if (folder / "command.log").is_file())
+    if not folders:
+        raise SystemExit(f"no latency runs in {runs}")
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for color, folder in enumerate(folders):
+        found = figures(folder / "command.log")
+        for k in (1, 8, 15):
+            points = sorted((int(name.split("_")[2][:-2]) * 1e-6, value) for name, value in found.items()
+                            if re.fullmatch(rf"delay_{k}_\d+uv_ps", name))
+            if len(points) < 3 or f"tau_{k}_ps" not in found:
+                raise SystemExit(f"{folder}: no delays at three overdrives or no tau for slice {k}")
+            overdrive, delay = (np.array(values) for values in zip(*points))
+            axis.semilogx(overdrive * 1e3, delay, "o", color=f"C{color}", markersize=3)
+
+            # Draw the line of slope tau through the 1 mV point
+            span = np.logspace(-4, np.log10(8e-3), 20)
+            anchor = delay[np.argmin(np.abs(overdrive - 1e-3))]
+            axis.semilogx(span * 1e3, anchor + found[f"tau_{k}_ps"] * np.log(1e-3 / span), color=f"C{color}",
+                          linewidth=0.6, label=f"{folder.name}, tau {found[f'tau_{k}_ps']:.1f} ps" if k == 8 else None)
+    axis.set_xlabel("overdrive beyond the threshold (mV)")
+    axis.set_ylabel("clock to SR rail delay (ps)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    axis.set_title(f"comparators 1, 8 and 15, slower decision, {title}", fontsize=9)
+    save(figure, output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["linearity", "spectrum"])
+    parser.add_argument("plot", choices=["linearity", "spectrum", "latency"])
     parser.add_argument("source", help="a bench's run folder, or the model's parameter file")
     parser.add_argument("output")
     parser.add_argument("--title", default="", help="the run that made the figures")
     arguments = parser.parse_args()
-    {"linearity": linearity, "spectrum": spectrum}[arguments.plot](
+    {"linearity": linearity, "spectrum": spectrum, "latency": latency}[arguments.plot](
         arguments.source, arguments.output, arguments.title)
 
 
