@@ -21,21 +21,26 @@ fi
 rm -rf "$out"
 mkdir -p "$out"
 
-# Build the d_cosim model.
-# vlnggen names a .sv build ".so" and exits with status 0 when Verilator fails,
-# so the library is renamed and checked for its entry point.
-echo "build_servo: d_cosim model (log in build/servo/vlnggen.log)"
-(
-  cd "$out"
-  ngspice "$vlnggen" -- --top-module servo_cosim -j 2 "$root/benches/servo_cosim.sv" \
-    "$root/benches/servo_controller.sv" "$root/rtl/encoder_cosim.sv" "$root/rtl/encoder.sv" \
-    < /dev/null > vlnggen.log 2>&1
-)
-symbols=$(nm -D "$out/.so" 2> /dev/null || true)
-if ! grep -q ' T Cosim_setup$' <<< "$symbols"; then
-  echo "build_servo: vlnggen did not build the model, see build/servo/vlnggen.log" >&2
-  tail -n 20 "$out/vlnggen.log" >&2
-  exit 1
-fi
-mv "$out/.so" "$out/servo_cosim.so"
-echo "build_servo: wrote build/servo/servo_cosim.so"
+# Build one d_cosim model for each group of transitions that the bench runs side by side, and one
+# for all fifteen, which the tests run. vlnggen names a .sv build ".so" and exits with status 0 when
+# Verilator fails, so each library is renamed and checked for its entry point.
+for group in 1_5 6_10 11_15 1_15; do
+  first=${group%_*}
+  last=${group#*_}
+  echo "build_servo: d_cosim model of transitions $first to $last (log in build/servo/$group/vlnggen.log)"
+  mkdir -p "$out/$group"
+  (
+    cd "$out/$group"
+    ngspice "$vlnggen" -- --top-module servo_cosim -GFIRST="$first" -GLAST="$last" -j 2 \
+      "$root/benches/servo_cosim.sv" "$root/benches/servo_controller.sv" "$root/rtl/encoder_cosim.sv" \
+      "$root/rtl/encoder.sv" < /dev/null > vlnggen.log 2>&1
+  )
+  symbols=$(nm -D "$out/$group/.so" 2> /dev/null || true)
+  if ! grep -q ' T Cosim_setup$' <<< "$symbols"; then
+    echo "build_servo: vlnggen did not build the model of $group, see build/servo/$group/vlnggen.log" >&2
+    tail -n 20 "$out/$group/vlnggen.log" >&2
+    exit 1
+  fi
+  mv "$out/$group/.so" "$out/servo_cosim_$group.so"
+  echo "build_servo: wrote build/servo/servo_cosim_$group.so"
+done

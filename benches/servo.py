@@ -14,11 +14,13 @@ sys.path.insert(0, str(ROOT))
 from benches import thresholds  # noqa: E402
 from model import measure  # noqa: E402
 
-CONTROLLER = ROOT / "build" / "servo" / "servo_cosim.so"
 CONTROLLER_SOURCE = ROOT / "benches" / "servo_controller.sv"
 COMMON_MODE = thresholds.COMMON_MODE
 TRANSITIONS = range(1, 16)
 MIDSCALE = 8
+
+# Transitions of each transient. The three run side by side, so the search takes a third of the time.
+GROUPS = (range(1, 6), range(6, 11), range(11, 16))
 
 # Bisection in the controller's integer units. 8 steps across +-0.625 LSB end on a 20 unit interval
 # (0.0049 LSB), whose middle is taken. These must match the parameters of servo_controller.sv.
@@ -38,38 +40,44 @@ LEVEL_TOLERANCE = 0.01
 Step = namedtuple("Step", "transition step level previous code")
 
 
-def cycle_count():
-    return WARMUP + len(TRANSITIONS) * (1 + STEPS)
+def cycle_count(transitions=TRANSITIONS):
+    return WARMUP + len(transitions) * (1 + STEPS)
 
 
 def sampling_edges(count=None):
     return measure.edge_times(CLOCK_START + CLOCK_MIDPOINT, PERIOD, count or cycle_count())
 
 
+def controller(transitions):
+    """The d_cosim model whose controller searches these transitions, as benches/build_servo.sh names it."""
+    return ROOT / "build" / "servo" / f"servo_cosim_{transitions[0]}_{transitions[-1]}.so"
+
+
 def center(k):
     return (k - MIDSCALE) * UNITS_PER_LSB
 
 
-def walk(codes):
+def walk(codes, transitions=TRANSITIONS):
     """Levels that the controller sets from the codes read so far, and the search that they make.
 
     codes holds the code read at the DAC's edge of each cycle from the first. Returns the level of
     every cycle in units, one more than the codes, each transition's last interval and the steps.
     A step or settling cycle whose code is neither k - 1 nor k stops the search.
     """
-    levels, intervals, steps = [center(1)], [], []
-    k, step, settle = 1, 0, WARMUP + 1
-    low, high, mid = center(1) - HALF_WINDOW, center(1) + HALF_WINDOW, center(1)
+    first = transitions[0]
+    levels, intervals, steps = [center(first)], [], []
+    k, step, settle = first, 0, WARMUP + 1
+    low, high, mid = center(first) - HALF_WINDOW, center(first) + HALF_WINDOW, center(first)
     previous = None
     for cycle, code in enumerate(codes):
-        if k in TRANSITIONS and settle <= 1 and code not in (k - 1, k):
+        if k in transitions and settle <= 1 and code not in (k - 1, k):
             what = "settling cycle" if settle else f"step {step + 1}"
             raise measure.MeasureError(f"transition {k}, {what} (cycle {cycle}): code {code} is neither {k - 1} nor {k}")
 
         # Ignore the warm-up and settling cycles, then bisect
         if settle > 0:
             settle -= 1
-        elif k in TRANSITIONS:
+        elif k in transitions:
             steps.append(Step(k, step + 1, mid, previous, code))
             if code >= k:
                 high = mid
@@ -81,20 +89,20 @@ def walk(codes):
             else:
                 intervals.append((low, high))
                 k, step, settle = k + 1, 0, 1
-                if k in TRANSITIONS:
+                if k in transitions:
                     low, high, mid = center(k) - HALF_WINDOW, center(k) + HALF_WINDOW, center(k)
         previous = code
         levels.append(mid)
     return levels, intervals, steps
 
 
-def transitions_of(intervals, lsb):
+def transitions_of(intervals, lsb, transitions=TRANSITIONS):
     """Middle of each last interval in differential volts, refusing one that reached its window's end."""
-    if len(intervals) != len(TRANSITIONS):
-        raise measure.MeasureError(f"{len(intervals)} transitions searched, expected {len(TRANSITIONS)}")
+    if len(intervals) != len(transitions):
+        raise measure.MeasureError(f"{len(intervals)} transitions searched, expected {len(transitions)}")
     unit = lsb / UNITS_PER_LSB
     found = []
-    for k, (low, high) in zip(TRANSITIONS, intervals):
+    for k, (low, high) in zip(transitions, intervals):
         if low == center(k) - HALF_WINDOW or high == center(k) + HALF_WINDOW:
             raise measure.MeasureError(f"transition {k} ran into the end of its window, "
                                        f"{low * unit * 1e3:.3f} to {high * unit * 1e3:.3f} mV")
@@ -112,7 +120,7 @@ def encoder_parts(text):
     return head.strip().split("\n"), [model[0] for model in models], delay[1]
 
 
-def servo_cosim(lsb):
+def servo_cosim(lsb, transitions=TRANSITIONS):
     """Encoder and servo controller in one d_cosim model, the controller's ideal DAC and the input sources.
 
     The encoder sees exactly the strobe, bridges and delay of the sine deck. The controller reads the
@@ -131,7 +139,7 @@ def servo_cosim(lsb):
         ".subckt servo_cosim READ STROBE " + " ".join(name.upper() for name in rails + codes + bits),
         *models,
         ".model level_bit dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p",
-        f'.model servo_logic d_cosim simulation="{CONTROLLER}" delay={delay}',
+        f'.model servo_logic d_cosim simulation="{controller(transitions)}" delay={delay}',
         "abits [read strobe " + " ".join(rails) + "]",
         "+ [read_bit strobe_bit " + " ".join(f"{rail}_bit" for rail in rails) + "] rail_bit",
         "aservo [read_bit strobe_bit " + " ".join(f"{rail}_bit" for rail in ordered) + "]",
@@ -149,14 +157,14 @@ def servo_cosim(lsb):
     ]
 
 
-def circuit(netlist, vdd, lsb):
-    """The whole core with the encoder's load, and the servo with its encoder."""
+def circuit(netlist, vdd, lsb, transitions=TRANSITIONS):
+    """The whole core with the encoder's load, and the servo of these transitions with its encoder."""
     text = Path(netlist).read_text()
     lines = [f'.include "{netlist}"']
     missing = [cell for cell in ("slice", "clock_tree") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
     lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
-    if not CONTROLLER.is_file():
-        raise SystemExit(f"{CONTROLLER} is missing: build it first (make netlists)")
+    if not controller(transitions).is_file():
+        raise SystemExit(f"{controller(transitions)} is missing: build it first (make netlists)")
     lines.append(f'.include "{ROOT}/cells/blotherm.spice"')
 
     # Move the clock to the sine deck's start, which the encoder strobe assumes
@@ -165,7 +173,7 @@ def circuit(netlist, vdd, lsb):
               f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_START:.4e} 50p 50p 1.95n {PERIOD:.4e})"]
     lines.append((ROOT / "benches" / "encoder_load.spice").read_text())
     rails = " ".join(f"t{k}" for k in TRANSITIONS) + " " + " ".join(f"tb{k}" for k in TRANSITIONS)
-    return lines + servo_cosim(lsb) + [f"xcore vdd 0 vinp vinn vreft vrefb ibias range clk {rails} blotherm"]
+    return lines + servo_cosim(lsb, transitions) + [f"xcore vdd 0 vinp vinn vreft vrefb ibias range clk {rails} blotherm"]
 
 
 def control(name, count=None):
@@ -175,13 +183,13 @@ def control(name, count=None):
             f"tran 50p {stop:.4e}", f"wrdata {name}.txt v(d3) v(d2) v(d1) v(d0) v(level) v(strobe)", ".endc", ".end"]
 
 
-def read_run(path, lsb, vdd, count=None):
+def read_run(path, lsb, vdd, count=None, transitions=TRANSITIONS):
     """Transitions and steps from a servo run's waveforms, after checking every level that the controller set."""
     data = measure.read_wrdata(path, ["d3", "d2", "d1", "d0", "level", "strobe"])
     edges = sampling_edges(count)
     codes = [int(code) for code in measure.codes_at(data["time"], data["d3"], data["d2"], data["d1"], data["d0"],
                                                     edges + DAC_EDGE, vdd)]
-    levels, intervals, steps = walk(codes)
+    levels, intervals, steps = walk(codes, transitions)
 
     # Check the level at each sampling edge against the controller's own rule
     unit = lsb / UNITS_PER_LSB
@@ -190,7 +198,7 @@ def read_run(path, lsb, vdd, count=None):
         if abs(level - expected) > LEVEL_TOLERANCE:
             raise measure.MeasureError(f"cycle {cycle}: the input stood at {level:.3f} units, the search asks for {expected}")
     steps = [step._replace(level=step.level * unit) for step in steps]
-    return transitions_of(intervals, lsb), steps, data
+    return transitions_of(intervals, lsb, transitions), steps, data
 
 
 def check_strobe(data, vdd):
@@ -216,29 +224,40 @@ def write_steps(path, steps, fullscale):
 def search(fullscale, name="servo"):
     """Transitions 1 to 15 of the whole circuit at one full scale, in differential volts, and the steps that found them.
 
-    Each step records its level in volts and the code of the cycle before it. Runs in the bench's own
-    folder under SIGNOFF_DIR and writes the steps beside its deck.
+    Each group of transitions runs in a transient of its own, side by side. Each step records its level in
+    volts and the code of the cycle before it. Runs in the bench's own folder under SIGNOFF_DIR and writes
+    the steps beside its decks.
     """
     header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     lsb = measure.lsb_of(fullscale)
-    print(f"servo: {len(TRANSITIONS)} transitions at {fullscale} V full scale, {STEPS} steps each, "
-          f"{cycle_count()} cycles in one transient", flush=True)
+    print(f"servo: {len(TRANSITIONS)} transitions at {fullscale} V full scale, {STEPS} steps each, in "
+          f"{len(GROUPS)} transients of {', '.join(str(cycle_count(group)) for group in GROUPS)} cycles", flush=True)
 
-    # Run the transient and time it
+    # Start one transient a group, then wait for all of them and time them
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    deck = ["* servo search of the transitions", f'.include "{header}"'] + circuit(netlist, vdd, lsb) + control(name)
-    thresholds.run_ngspice(folder, name, "\n".join(deck) + "\n")
+    started = []
+    for group in GROUPS:
+        deck = (["* servo search of the transitions", f'.include "{header}"'] + circuit(netlist, vdd, lsb, group)
+                + control(f"{name}_{group[0]}", cycle_count(group)))
+        started.append(thresholds.start_ngspice(folder, f"{name}_{group[0]}", "\n".join(deck) + "\n"))
+    for run in started:
+        thresholds.finish_ngspice(*run)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    print(f"servo: the transient took {minutes:.2f} CPU minutes", flush=True)
+    print(f"servo: the transients took {minutes:.2f} CPU minutes", flush=True)
 
-    # Read and check the search
-    try:
-        found, steps, data = read_run(Path(folder) / f"{name}.txt", lsb, vdd)
-    except measure.MeasureError as error:
-        raise SystemExit(f"servo: {error}") from None
-    check_strobe(data, vdd)
+    # Read and check each search
+    found, steps = [], []
+    for group in GROUPS:
+        try:
+            values, group_steps, data = read_run(Path(folder) / f"{name}_{group[0]}.txt", lsb, vdd,
+                                                 cycle_count(group), group)
+        except measure.MeasureError as error:
+            raise SystemExit(f"servo: transitions {group[0]} to {group[-1]}: {error}") from None
+        check_strobe(data, vdd)
+        found += values
+        steps += group_steps
     write_steps(Path(folder) / f"{name}_steps.csv", steps, fullscale)
     return found, steps
 

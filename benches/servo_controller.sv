@@ -4,14 +4,15 @@ module servo_controller #(
   parameter int STEPS         = 8,
   parameter int HALF_WINDOW   = 2560,
   parameter int UNITS_PER_LSB = 4096,
-  parameter int WARMUP        = 2
+  parameter int WARMUP        = 2,
+  parameter int FIRST         = 1,
+  parameter int LAST          = 15
 ) (
   input  logic [4:0]  tin,
   output logic [15:0] level
 );
 
   localparam int MIDSCALE = 8;
-  localparam int LAST = 15;
 
   int transition, step, settle, low, high, mid;
 
@@ -21,12 +22,12 @@ module servo_controller #(
 
   // Hold the first window's center through the warm-up cycles and the first settling cycle
   initial begin
-    transition = 1;
+    transition = FIRST;
     step = 0;
     settle = WARMUP + 1;
-    low = center(1) - HALF_WINDOW;
-    high = center(1) + HALF_WINDOW;
-    mid = center(1);
+    low = center(FIRST) - HALF_WINDOW;
+    high = center(FIRST) + HALF_WINDOW;
+    mid = center(FIRST);
     level = 16'(mid);
   end
 

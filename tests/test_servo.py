@@ -146,16 +146,17 @@ def test_encoder_parts_missing_a_line_fail(drop):
 
 # Closed loop in ngspice with ideal comparators
 
-def run_loop(tmp_path, lsb, offsets):
+def run_loop(tmp_path, lsb, offsets, transitions=servo.TRANSITIONS):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    if not servo.CONTROLLER.is_file():
-        pytest.fail(f"{servo.CONTROLLER} is missing: run make netlists")
+    model = servo.controller(transitions)
+    if not model.is_file():
+        pytest.fail(f"{model} is missing: run make netlists")
     rails = " ".join(f"t{k}" for k in servo.TRANSITIONS) + " " + " ".join(f"tb{k}" for k in servo.TRANSITIONS)
     settings = " ".join(f"offset{k}={value}" for k, value in offsets.items())
     deck = ["Servo loop with ideal comparators", f".param vdd={VDD}", f'.include "{QUANTIZER}"',
             f"xquantizer level {rails} servo_quantizer lsb={lsb} {settings}"]
-    deck += servo.servo_cosim(lsb) + servo.control("loop")
+    deck += servo.servo_cosim(lsb, transitions) + servo.control("loop", servo.cycle_count(transitions))
     (tmp_path / "loop.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
@@ -168,6 +169,23 @@ def test_the_controller_finds_ideal_comparators(tmp_path, lsb):
     assert np.abs(np.array(found) / lsb - true_transitions(OFFSETS)).max() <= RESOLUTION
     assert len(steps) == len(servo.TRANSITIONS) * servo.STEPS
     assert steps[0].level == pytest.approx(-7 * lsb)
+
+
+@pytest.mark.parametrize("group", servo.GROUPS)
+def test_each_group_finds_its_own_transitions(tmp_path, group):
+    path = run_loop(tmp_path, LSB_NARROW, OFFSETS, group)
+    found, steps, _ = servo.read_run(path, LSB_NARROW, VDD, servo.cycle_count(group), group)
+    expected = [k - 8 + OFFSETS.get(k, 0.0) for k in group]
+    assert np.abs(np.array(found) / LSB_NARROW - expected).max() <= RESOLUTION
+    assert [step.transition for step in steps[::servo.STEPS]] == list(group)
+
+
+def test_the_groups_cover_every_transition_once_and_are_built():
+    assert sorted(k for group in servo.GROUPS for k in group) == list(servo.TRANSITIONS)
+    script = (ROOT / "benches" / "build_servo.sh").read_text()
+    built = re.search(r"for group in ([\d_ ]+); do", script)[1].split()
+    for group in list(servo.GROUPS) + [servo.TRANSITIONS]:
+        assert f"{group[0]}_{group[-1]}" in built
 
 
 def test_a_level_that_the_controller_did_not_set_fails(tmp_path):
@@ -209,8 +227,9 @@ def test_the_strobe_is_checked_against_the_corner(tmp_path, monkeypatch):
 # Whole-circuit deck
 
 def test_the_deck_clocks_like_the_sine_deck(tmp_path):
-    if not servo.CONTROLLER.is_file():
-        pytest.fail(f"{servo.CONTROLLER} is missing: run make netlists")
+    model = servo.controller(servo.TRANSITIONS)
+    if not model.is_file():
+        pytest.fail(f"{model} is missing: run make netlists")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt slice A\n.ends\n.subckt clock_tree A\n.ends\n")
     lines = "\n".join(servo.circuit(netlist, VDD, LSB_NARROW)).split("\n")
