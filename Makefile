@@ -11,7 +11,7 @@ ENCODER_NETS_RUN := build/signoff/blotherm.sim.power_encoder_nets/spec/power_enc
 NO_ENCODER_RUN := build/signoff/blotherm.sim.power_no_encoder/spec/power_no_encoder/tt_fullscale_1.2
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup netlists encoder flow servo tables layout layout-plot test signoff sine review crossings clean
+.PHONY: all setup netlists encoder flow servo tables layout layout-plot plots test signoff sine review crossings clean
 
 all: netlists
 
@@ -45,6 +45,15 @@ layout:
 # Plot of the drawn slice, doc/slice_layout.png
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png
+
+# The datasheet's plots from a finished sign-off run, RUN, whose name TITLE gives
+RUN ?= build/signoff/blotherm
+TITLE ?= signoff run
+plots: setup
+	$(PYTHON) benches/plot_sine.py $(RUN)/spec/sine doc/sine_tt.png
+	$(PYTHON) benches/plot_datasheet.py linearity $(RUN)/spec/linearity doc/linearity.png --title "$(TITLE)"
+	$(PYTHON) benches/plot_datasheet.py spectrum $(RUN)/spec/linearity/tt_fullscale_0.6_sample_1/model_parameters.json doc/spectrum.png --title "mismatch sample 1, $(TITLE)"
+	$(PYTHON) benches/plot_datasheet.py latency "$(RUN)/spec/latency/*_fullscale_0.6" doc/latency.png --title "0.6 V range, $(TITLE)"
 
 # Unit tests, then the whole sign-off runs and the pending list
 test: setup all layout

@@ -2,6 +2,7 @@
 """Plot the datasheet's curves from sign-off runs."""
 
 import argparse
+import glob
 import re
 import sys
 from pathlib import Path
@@ -77,14 +78,14 @@ def spectrum(parameters_path, output, title):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBFS")
     axis.grid(alpha=0.3)
-    axis.set_title(f"model, {blotherm.POINTS} points, {blotherm.CYCLES} cycles, SNDR {value:.2f} dB, {title}", fontsize=9)
+    axis.set_title(f"model, SNDR {value:.2f} dB, {title}", fontsize=9)
     save(figure, output)
     print(f"sndr_db = {value:.3f}")
 
 
 def latency(runs, output, title):
     """Slowest rail delay against overdrive for each corner, with the line of the latch's time constant."""
-    folders = sorted(folder for folder in Path(runs).iterdir() if (folder / "command.log").is_file())
+    folders = sorted(Path(folder) for folder in glob.glob(runs) if (Path(folder) / "command.log").is_file())
     if not folders:
         raise SystemExit(f"no latency runs in {runs}")
     figure, axis = plt.subplots(figsize=(7, 3.6))
@@ -114,7 +115,7 @@ def latency(runs, output, title):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plot", choices=["linearity", "spectrum", "latency"])
-    parser.add_argument("source", help="a bench's run folder, or the model's parameter file")
+    parser.add_argument("source", help="a bench's run folder, the model's parameter file, or a pattern of latency run folders")
     parser.add_argument("output")
     parser.add_argument("--title", default="", help="the run that made the figures")
     arguments = parser.parse_args()

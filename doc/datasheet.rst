@@ -1,0 +1,315 @@
+Blotherm datasheet
+==================
+
+Blotherm is a 4-bit flash quantizer for the loop of a continuous-time delta-sigma modulator, on SKY130 at
+1.8 V. It samples the loop-filter output directly on the rising edge of CLK, with no sample-and-hold, and
+its binary code reaches the feedback DAC within 2.0 ns, half a period at 250 MS/s. RANGE selects a full
+scale of 1.2 V (LSB 75 mV) or 0.6 V (LSB 37.5 mV) peak-to-peak differential.
+
+Fifteen comparator slices and a dummy share a 32-segment ``res_high_po`` ladder of 202 ohm segments. Each
+slice selects its two references with lvt transmission gates, holds each on a 0.81 pF MIM capacitor,
+compares them with the input in a four-input resistively loaded preamplifier, and decides in a StrongARM
+latch whose matched output buffers and push-pull drivers move both rails of the thermometer code. A
+two-level inverter tree carries CLK to the 16 latches. The encoder corrects single bubbles with a majority
+of three and gives offset binary. It reads every even threshold from TB alone, so a slice that is still
+deciding moves the code by at most 1 LSB.
+
+Block diagram
+-------------
+
+::
+
+    VINP, VINN ──100 Ω──┬──────────────┬── ... ──┬──────────────┐
+                        │ slice 1      │ slice 2  │ slice 15     │ dummy
+    VREFT ── ladder, 32 × 202 Ω ── VREFB   (two taps per slice, each range)
+                        │              │          │
+        RANGE ─> range mux (REFP, REFN, wide or narrow tap) ─> 0.81 pF MIM
+                        │
+                 preamplifier, two 40 uA pairs, gain 4
+                        │
+        CLK ─> root inverter ─> 4 branch inverters ─> StrongARM latch
+                        │
+                 buffers and push-pull rail drivers ─> T[k], TB[k]
+                        │
+    T[15:1], TB[15:1] ─> encoder (maj3, thermometer to binary, kit cells) ─> D[3:0] ─> DAC
+
+    IBIAS ─> bias master ─> NBIAS (MIM decoupled) ─> 32 preamplifier tails
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - single supply
+   * - VINP, VINN
+     - input
+     - common mode 1.20 V
+     - loop-filter output, 1.2 or 0.6 V peak-to-peak differential full scale
+   * - VREFT, VREFB
+     - input
+     - 1.50 V, 0.90 V
+     - ladder ends
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - preamplifier bias
+   * - RANGE
+     - input
+     - CMOS, static
+     - 0 selects the 1.2 V full scale, 1 selects 0.6 V
+   * - CLK
+     - input
+     - CMOS, 250 MHz
+     - the rising edge samples, the high phase evaluates, the low phase resets
+   * - D[3:0]
+     - output
+     - CMOS, 20 fF each
+     - offset binary, 0 to 15, code 8 for a small positive input
+
+Threshold k (k = 1 to 15) lies at (k - 8) LSB of VINP - VINN, and the code is the number of thresholds
+below the input. At full scale of the 1.2 V range each input swings from 0.90 to 1.50 V, which the loop
+filter must deliver. The feedback DAC should latch D 2.0 ns after the rising edge of CLK, which is where every
+bench of this datasheet reads it.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - Clock
+     - 250 MHz, 50% duty cycle, driven through 50 ohm with 50 ps edges
+   * - Input
+     - each side through 100 ohm from the loop filter
+   * - RANGE change
+     - static in operation, codes are valid from the tenth sampling edge after a change
+
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors) and
+ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use the kit's mismatch models at tt
+with a fixed seed.
+
+Performance
+-----------
+
+Every figure below comes from one ``signoff run signoff/blotherm.toml`` of commit bbaccd6 on 6 cores, and
+the drawn slice's own row from ``signoff run signoff/slice.toml`` in the CI run named in the last column.
+Every bench that holds comparator slices simulates the slice extracted from ``layout/slice.tcl`` in the
+same run (capacitance only). The clock tree, the wires between slices and the encoder are simulated from
+their netlists. The encoder runs through d_cosim with Verilator and is timed by OpenSTA on its routed
+netlist, except in the power and metastability benches, which simulate its kit cells. A column headed
+"least to greatest" spans the three corners and both ranges, or the mismatch samples where a row has
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 24 16
+
+   * - Row
+     - Limit
+     - tt
+     - Least to greatest
+     - Source
+   * - Latency at 8 mV overdrive, CLK to D (rails plus routed encoder)
+     - at most 2.0 ns
+     - 0.954 ns
+     - 0.689 ns (ff_hot) to 1.704 ns (ss_cold)
+     - extracted slice
+   * - Latch regeneration time constant (project row)
+     - at most 40 ps
+     - 22.4 ps
+     - 22.1 ps (ff_hot) to 38.1 ps (ss_cold)
+     - extracted slice
+   * - Code error, -0.5 dBFS 117.5 MHz sine, 100 samples
+     - at most 1 LSB
+     - 1 LSB
+     - 1 LSB at every corner and range
+     - extracted slice
+   * - Code error, slow full-scale ramp
+     - at most 1 LSB
+     - 0 LSB
+     - 0 LSB at every corner and range
+     - extracted slice
+   * - DNL, 0.6 V range, 16 mismatch samples
+     - at most 0.5 LSB
+     - 0.328 LSB (worst sample)
+     - 0.147 to 0.328 LSB over samples, 0.006 LSB nominal at each corner
+     - extracted slice
+   * - INL, 0.6 V range, 16 mismatch samples
+     - at most 0.5 LSB
+     - 0.307 LSB (worst sample)
+     - 0.143 to 0.307 LSB over samples, 0.002 to 0.003 LSB nominal
+     - extracted slice
+   * - DNL stretch goal
+     - at most 0.25 LSB
+     - 0.328 LSB, missed
+     - 9 of 16 samples above 0.25 LSB
+     - extracted slice
+   * - Offset sigma, slice 1, 30 mismatch samples
+     - at most 4.4 mV
+     - 3.46 mV
+     - mean 1.58 mV
+     - extracted slice
+   * - Reference and ladder taps from rest before the next edge
+     - at most 0.1 LSB
+     - 0.064 LSB
+     - 0.029 LSB (ff_hot, 1.2 V) to 0.083 LSB (ss_cold, 0.6 V)
+     - extracted slice
+   * - Threshold shift with the previous decision (project row)
+     - at most 0.05 LSB
+     - 0.0029 LSB
+     - 0.0029 to 0.0059 LSB (ss_cold)
+     - extracted slice
+   * - SNDR, 0.6 V range, -0.5 dBFS, 2039 cycles in 4096 samples
+     - at least 24 dB
+     - 25.10 dB (worst sample)
+     - 25.10 to 25.80 dB over samples, 25.92 to 25.93 dB nominal
+     - model
+   * - SNDR stretch goal
+     - at least 25 dB
+     - 25.10 dB, met
+     - as above
+     - model
+   * - Model against the whole circuit's transitions
+     - at most 0.15 LSB
+     - 0.0059 LSB (1.2 V), 0.0039 LSB (0.6 V)
+     - tt only
+     - model and extracted slice
+   * - Power, 250 MS/s, 1.2 V range, ladder current included
+     - at most 8 mW
+     - 5.01 mW
+     - tt only
+     - extracted slice
+   * - Codes more than 1 LSB off, 1 mV to 1 uV from a threshold (project row)
+     - none
+     - not run
+     - 0 at ss_cold
+     - extracted slice
+   * - Sampling edges after a RANGE change (project row)
+     - at most 10
+     - not run
+     - 10 at ss_cold, at the limit
+     - extracted slice
+   * - Encoder testbench failures
+     - none
+     - 0 in 41472 cases
+     - RTL and synthesised netlist
+     - logic
+   * - Unknown encoder outputs after power-up
+     - none
+     - 0 of 35560 bits
+     - RTL and synthesised netlist
+     - logic
+   * - Encoder flow violations
+     - none
+     - 0
+     - routing, DRC and antennas
+     - routed encoder
+   * - Encoder setup slack, 5% derate
+     - at least 0
+     - 0.296 ns
+     - at ss_n40C_1v60
+     - routed encoder
+   * - Encoder hold slack, 5% derate
+     - at least 0
+     - 1.994 ns
+     - at ff_n40C_1v95
+     - routed encoder
+
+The sine row allows 1 LSB, and every corner uses it. The miss is a sample within a fraction of an LSB of a
+threshold, where the slice's aperture and the preamplifier's pole decide it the other way (14 to 39 of the
+100 samples differ from the ideal code by exactly 1 LSB).
+
+Latency
+-------
+
+The latency is the delay from the 50% point of CLK at the pin to both SR rails, at 8 mV beyond the
+slice's own threshold, plus the routed encoder's OpenSTA delay at the same corner into 20 fF, driven by the
+rails' measured slew. At ss_cold the rails take 0.679 ns and the encoder 1.025 ns, which is above the
+encoder's 0.90 ns share of the plan, while the total keeps 0.296 ns of the 2.0 ns.
+
+.. image:: latency.png
+
+The plot gives the slower rail delay of comparators 1, 8 and 15 against overdrive at each corner on the
+0.6 V range, with lines of slope tau through the 1 mV point. An input of ``ΔV`` beyond a threshold is
+decided after about ``t(1 mV) + tau ln(1 mV / ΔV)``.
+
+Metastability
+-------------
+
+At ss_cold the encoder needs 1.025 ns, so the rails must settle 0.975 ns after the sampling edge for D to
+be final at 2.0 ns. The slowest slice reaches its rails in 0.750 ns at 1 mV with tau of 38.1 ps, so an
+input within about 3 uV of a threshold leaves the slice undecided when the encoder must start. For an
+input spread evenly over the 0.6 V range, that happens in about 1.5 of every 10000 samples (half that on
+the 1.2 V range). The encoder then reads the slice as either decision, so the code is k - 1 or k, which is
+a choice the quantizer makes anyway at that input. The metastability row checks this at ss_cold with
+slices 4, 8 and 12 at 1 mV, 100 uV, 10 uV and 1 uV either side of their own thresholds, after either
+previous decision, reading D at 2.0 ns through the encoder's kit cells: no code is more than 1 LSB off.
+
+Static linearity
+----------------
+
+.. image:: linearity.png
+
+DNL and INL of the 16 mismatch samples at tt on the 0.6 V range come from the per-slice threshold search,
+after a 0 and after a 1. The worst sample gives 0.328 LSB of DNL, inside the 0.5 LSB limit but above the
+0.25 LSB stretch goal. The threshold moves by at most 0.0059 LSB with the slice's previous decision, at
+the search's resolution of 0.0029 LSB.
+
+Model and SNDR
+--------------
+
+``model/blotherm.py`` decides each slice j at sample n as
+``x(t_n + tau + delta_j) > theta_j + kappa_j + e_n`` and then applies the encoder's own logic. Its
+parameters come from runs of the same corner and mismatch sample: the thresholds from the linearity
+bench's search, a linear ladder gradient of 1% end to end (an assumption, because the kit has no gradient
+model), the clock skew and kickback from a kickback run of the 15 slices, and the noise from ``.noise`` of
+slice 8's preamplifier at the latch input. The noise is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. It reads 0.41 mV rms input-referred at tt, 0.33 mV at
+ss_cold and 0.52 mV at ff_hot, at most 0.014 LSB on the 0.6 V range.
+
+.. image:: spectrum.png
+
+The SNDR of an ideal 4-bit quantizer on this sine is 25.89 dB. The nominal corners give 25.92 to 25.93 dB
+and the mismatch samples 25.10 to 25.80 dB. The agreement bench searches every transition of the whole
+circuit at tt on both ranges with a servo, which reads D at 2.0 ns and bisects each transition in eight
+cycles, and compares them with the model's transitions, whose parameters come from block runs and never
+from the servo run. The largest difference is 0.0059 LSB.
+
+RANGE change
+------------
+
+RANGE is static in operation. After a change, the references settle within 0.1 LSB of rest by the tenth
+sampling edge at ss_cold (the edge 150 ps after the change counts as the first), which is the limit of its
+row, so allow ten cycles before using the codes.
+
+Layout
+------
+
+.. image:: slice_layout.png
+
+The comparator slice is 56.7 by 56.0 um, with the ladder segment entering at the bottom edge and leaving
+at the top, so that 16 slices abut in a column. The preamplifier's four input devices are fingers in a
+common-centroid row with dummies at both ends, the tails and loads sit side by side with dummies, and the
+latch is drawn mirror-symmetric under the preamplifier.
+
+Sine conversion
+---------------
+
+.. image:: sine_tt.png
+
+The codes of the 117.5 MHz sine at tt on both ranges, read at the DAC's edge, against the ideal code at the
+fitted sampling delay.

@@ -45,84 +45,48 @@ side by side with dummies, and the latch is drawn mirror-symmetric under the pre
 
 ## Results
 
-The schematic column comes from `signoff sim signoff/blotherm.toml BENCH --schematic` of every row's bench
-at every corner on commit b736e9d, with the offset row at slice 1 from the same command on commit 76e7006.
-The extracted column comes from `.ci/run` on a clean clone of commit e8a7294 (`signoff run signoff/blotherm.toml` and `signoff run signoff/slice.toml`), in which every bench that holds slices simulates the slice
-extracted from `layout/slice.tcl` in that run (capacitance only). Wires between slices, the clock tree and
-the encoder stay estimated in both. The encoder runs in ngspice through d_cosim with Verilator, except in the
-power and metastability benches, which use its kit cells. The schematic column predates the repair of the
-threshold search (see `doc/failures.rst`), which moved the extracted time constant at ss_cold from 36.5 to
-38.1 ps, so its time constants and hysteresis may read slightly low.
+The figures come from one `signoff run signoff/blotherm.toml` of commit bbaccd6, the same run as the
+datasheet (`doc/datasheet.rst`), which gives each row at tt and over corners and samples, with its plots.
+Every bench that holds comparator slices simulates the slice extracted from `layout/slice.tcl` in that run
+(capacitance only). The clock tree, the wires between slices and the encoder are simulated from their
+netlists.
 
-| Row | Limit | Schematic | Extracted slice | Worst corner |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Latency at 8 mV overdrive (rails plus encoder in OpenSTA) | at most 2.0 ns | 1.444 ns | 1.551 ns (0.880 at tt, 0.637 at ff_hot) | ss_cold |
-| Latch time constant (project row) | at most 40 ps | 29.2 ps | 38.1 ps (22.4 at tt, 22.3 at ff_hot) | ss_cold |
-| Code error, -0.5 dBFS 117.5 MHz sine, 100 samples, read at the DAC's edge | at most 1 LSB | 1 LSB | 1 LSB | every corner, both ranges |
-| Code error, slow ramp of 72 samples, read at the DAC's edge | at most 1 LSB | 0 LSB | 0 LSB | every corner, both ranges |
-| DNL, 0.6 V range, 16 mismatch samples, worse previous decision | at most 0.5 LSB | 0.294 LSB | 0.326 LSB | tt |
-| INL, 0.6 V range, 16 mismatch samples, worse previous decision | at most 0.5 LSB | 0.247 LSB | 0.306 LSB | tt |
-| Offset sigma at slice 1, 30 mismatch samples | at most 4.4 mV | 3.60 mV | 3.46 mV | tt |
-| Offset sigma of the drawn slice alone (`signoff/slice.toml`) | at most 4.4 mV | 3.60 mV (same bench) | 3.46 mV | tt |
-| Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.082 LSB | 0.083 LSB | ss_cold, 0.6 V range |
-| Threshold shift with the previous decision (project row) | at most 0.05 LSB | 0.0094 LSB | 0.0047 LSB | ss_cold |
-| Codes more than 1 LSB off at 1 mV to 1 uV from a threshold (project row) | none | 0 | 0 | ss_cold |
-| Sampling edges after a RANGE change until every reference is within 0.1 LSB (project row) | at most 10 | 9 | 10, at the limit | ss_cold, RANGE 0 to 1 |
-| Power at 250 MS/s, 1.2 V range, ladder current counted from VDD | at most 8 mW | 4.66 mW | 4.99 mW | tt |
-| DNL stretch goal | at most 0.25 LSB | 0.294 LSB, missed | 0.326 LSB, missed | tt |
-| SNDR at the 0.6 V range, model with mismatch | at least 24 dB | 25.38 to 25.62 dB over 2 samples (model, thresholds of the extracted slice) | not yet run in CI | tt, `signoff sim linearity --samples 2` on commit 8976fea |
-| Model agreement | see the specification | not built yet | not built yet | listed in `signoff/pending` |
+| Latency at 8 mV overdrive, CLK to D (rails plus routed encoder) | at most 2.0 ns | 1.704 ns | ss_cold | extracted slice |
+| Latch time constant (project row) | at most 40 ps | 38.1 ps | ss_cold | extracted slice |
+| Code error, -0.5 dBFS 117.5 MHz sine, 100 samples | at most 1 LSB | 1 LSB | every corner and range | extracted slice |
+| Code error, slow full-scale ramp | at most 1 LSB | 0 LSB | every corner and range | extracted slice |
+| DNL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.328 LSB | tt | extracted slice |
+| INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.307 LSB | tt | extracted slice |
+| DNL stretch goal | at most 0.25 LSB | 0.328 LSB, missed | tt | extracted slice |
+| Offset sigma, slice 1, 30 mismatch samples | at most 4.4 mV | 3.46 mV | tt | extracted slice |
+| Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.083 LSB | ss_cold, 0.6 V | extracted slice |
+| Threshold shift with the previous decision (project row) | at most 0.05 LSB | 0.0059 LSB | ss_cold | extracted slice |
+| SNDR, 0.6 V range, 16 mismatch samples | at least 24 dB | 25.10 dB | tt | model |
+| SNDR stretch goal | at least 25 dB | 25.10 dB, met | tt | model |
+| Model against the whole circuit's transitions | at most 0.15 LSB | 0.0059 LSB | tt, 1.2 V | model and extracted slice |
+| Power, 250 MS/s, 1.2 V range | at most 8 mW | 5.01 mW | tt | extracted slice |
+| Codes more than 1 LSB off, 1 mV to 1 uV from a threshold (project row) | none | 0 | ss_cold | extracted slice |
+| Sampling edges after a RANGE change (project row) | at most 10 | 10, at the limit | ss_cold | extracted slice |
+| Encoder testbench failures | none | 0 in 41472 cases | RTL and netlist | logic |
+| Unknown encoder outputs after power-up | none | 0 of 35560 bits | RTL and netlist | logic |
+| Encoder flow violations | none | 0 | routed | routed encoder |
+| Encoder setup and hold slack, 5% derate | at least 0 | 0.296 ns setup, 1.994 ns hold | ss_n40C_1v60, ff_n40C_1v95 | routed encoder |
 
-The latency row adds the encoder's OpenSTA delay at the same corner (0.46 ns at tt_025C_1v80, 0.89 ns at
-ss_n40C_1v60 and 0.30 ns at ff_n40C_1v95 with 5% derate into 20 fF, driven by the SR rails' measured slew) to
-the transistor delay from the clock pin to both rails. Those encoder figures are for the synthesised netlist.
-The bench now times the netlist routed by the stock OpenROAD flow with its SPEF, which gave 1.704 ns at
-ss_cold and 0.689 ns at ff_hot on the extracted slice (`signoff sim` on commit 0255a28, see R1 of the design
-review). On the same commit the `flow` bench finds no violation in the routed encoder, 0.296 ns of setup
-slack at ss_n40C_1v60 and 1.994 ns of hold slack at ff_n40C_1v95.
-The sine and ramp benches register D on a strobe at the DAC's edge less that delay, so they read
-the code that the DAC latches 2.0 ns after the sampling edge.
-
-The metastability row finds the thresholds of slices 4, 8 and 12 after a preset decision half an LSB away,
-then reads D at the DAC's edge through the encoder's kit cells with the input 1 mV, 100 uV, 10 uV and 1 uV
-either side, after either previous decision. The RANGE toggle row changes RANGE 150 ps before a sampling
-edge, which counts as the first edge after the change, and takes the rest values as operating points of the
-whole circuit on each range with the clock stopped.
-
-The encoder rows come from Icarus, which runs each testbench on the RTL and on the synthesised netlist with the
-kit's functional cell models. The testbench compares D with a reference model that applies maj3 with the fixed
-ends to the thermometer code and counts the ones. A slice with both rails high or both low may be read either
-way, so the model then accepts every code from the lowest to the highest that its readings give. A vector that
-maj3 leaves with a bubble under some reading has no promised code and is checked for a known D only. The
-testbench runs every thermometer code, every slice undecided in both states at every code, every single
-bubble, and 20000 random array outputs (seed 1), in which each slice trips at its own threshold plus a normal
-error of 0.5 LSB sigma and stays undecided within 0.15 LSB of it. The reset test powers up with every rail
-unknown, lets the slices settle one at a time in a random order, each low, high or undecided with both rails
-high, and counts the D bits that are still X or Z. On commit a34c008 (`signoff sim signoff/blotherm.toml
-encoder` and `encoder_reset`) the testbench found no code outside the model's in 20736 cases, none of them
-without a promised code, and the reset test no unknown bit in 17780 checks, on each of the two designs.
-
-![Codes of the 117.5 MHz sine at tt](doc/sine_tt.png)
-
-The plot shows the codes of the sine bench at tt on both ranges against the ideal code at the fitted sampling
-delay, from the extracted slice in the CI run of commit e8a7294.
+The planted faults are entries of `signoff/blotherm.toml` and `signoff/slice.toml`, each a patch that the
+sign-off applies to a copy of the project. `tests/faults/crossed_rails.patch` crosses comparator 8's rails
+where the core netlist joins them to T8 and TB8, and the latency bench catches it.
+`tests/faults/moved_tap.patch` moves comparator 14's narrow REFP tap two nodes up, and the model's SNDR
+falls below 24 dB. `tests/faults/maj3_middle.patch` reduces the encoder's maj3 to its middle input, and the
+encoder testbench catches it. `tests/faults/cut_tail.patch` cuts the tail connection in the layout script,
+and LVS catches it.
 
 ## Open items
 
-`signoff/pending` lists every row, block and planted fault of the specification that is not built or not met
-yet, with its reason, and `make test` prints it. The model (`model/blotherm.py`) takes its thresholds from
-the linearity bench's own search, its kickback and clock skew from a kickback run of the 15 slices, and its
-noise from .noise of the preamplifier at the latch input, which is an estimate because ngspice has no
-periodic noise analysis. A linear sheet-resistance gradient of 1% along the ladder is an assumption, and it
-cancels on the symmetric tap pairs. Not built yet: the agreement bench, the encoder's sign-off testbench,
-reset test and OpenROAD flow, and the maj3 fault. The planted faults so far are
-`tests/faults/moved_tap.patch`, which moves comparator 14's narrow REFP tap two nodes up and fails the sndr
-row (22.18 dB in a 2-sample `signoff sim linearity` of the patched copy), `tests/faults/crossed_rails.patch`, which crosses comparator 8's rails where
-the core netlist joins them to T8 and TB8 and which the latency bench catches, and `tests/faults/cut_tail.patch`, which cuts the tail
-connection in the layout script and which LVS catches. The unit tests run an Icarus testbench of the encoder
-(`tests/cases/encoder_tb.sv`) on the RTL and on the synthesised netlist, with every slice undecided in both
-states and every single bubble, and fail on an error above 1 LSB. It gives no sign-off figure yet. CI takes about 35 minutes on 8 cores, over
-the 30 minutes it aims at, and that too stands in `signoff/pending`.
+`signoff/pending` lists every row, block and planted fault that is not built or not met yet, with its
+reason, and `make test` prints it. Every row of the specification is built and met except the DNL stretch
+goal. CI takes longer than the 30 minutes it aims at, and that stands in `signoff/pending` too.
 
 ## Known simulator limitation
 
@@ -157,8 +121,9 @@ make test
 
 Both commands install the Python packages that they import (pytest, matplotlib) and build the encoder from
 source first. `make layout` draws the slice into `build/layout/slice.gds` and `make layout-plot` redraws
-`doc/slice_layout.png`. `make review` repeats the design review runs, and `make tables` rebuilds the sizing
-tables.
+`doc/slice_layout.png`. After `make test`, `make plots` redraws the datasheet's plots from its sign-off run
+(or from another run folder given as `RUN`). `make review` repeats the design review runs, and `make tables`
+rebuilds the sizing tables.
 `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, which
 are corners of their own in `design/crossings.toml`, so CI never runs them.
 
@@ -171,8 +136,8 @@ are corners of their own in `design/crossings.toml`, so CI never runs them.
 | `rtl/` | the encoder and its d_cosim wrapper |
 | `flow/` | encoder synthesis, its kit-cell netlist, its OpenROAD flow and OpenSTA timing |
 | `benches/` | ngspice decks, the threshold search and the figures of each bench |
-| `model/` | the measurement code |
+| `model/` | the behavioural model of the quantizer and the measurement code |
 | `design/` | the gm/ID, inverter and resistor tables the cells are sized from |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | unit tests, test cases and the planted faults |
-| `doc/` | design review, failure notes and plots |
+| `doc/` | datasheet, design review, failure notes and plots |
