@@ -133,8 +133,9 @@ def search_control(slices, lsb, steps, window=WINDOW):
         control.append(f"  let rails = v(t{k}) - v(tb{k})")
         for name, time in (("first", "4.4n"), ("after0", "6.4n"), ("second", "12.4n"), ("after1", "14.4n")):
             control.append(f"  meas tran {name} find rails at={time}")
-        control += [f"  let near0 = high0[{i}] - low0[{i}] < {2 * PRESET_DISTANCE}",
-                    f"  let near1 = high1[{i}] - low1[{i}] < {2 * PRESET_DISTANCE}",
+        # Compare with lt, because a bare < on a let line is read as input redirection and leaves near0 unset
+        control += [f"  let near0 = (high0[{i}] - low0[{i}]) lt {2 * PRESET_DISTANCE}",
+                    f"  let near1 = (high1[{i}] - low1[{i}]) lt {2 * PRESET_DISTANCE}",
                     "  if (near0 & (first > 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
                     "  if (near1 & (second < 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
                     "  if after0 > 0", f"    let high0[{i}] = mid0[{i}]", "  else", f"    let low0[{i}] = mid0[{i}]", "  end",

@@ -80,6 +80,14 @@ def test_a_missing_threshold_fails(log):
         thresholds.read_thresholds(log, [1, 2])
 
 
+# Search control
+
+def test_no_let_line_of_the_search_redirects():
+    control = thresholds.search_control([1, 8], 0.0375, 3)
+    lets = [line for line in control if line.strip().startswith("let ")]
+    assert lets and not [line for line in lets if re.search(r"[<>]", line)]
+
+
 # Latency levels
 
 def test_latency_levels_sit_beyond_the_threshold_after_the_opposite_decision():
