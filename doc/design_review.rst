@@ -301,3 +301,52 @@ stands in ``signoff/pending``.
      - 30
      - 0.2 (sample 1)
      - 4.6
+
+The settings below were then tried on the benches that take most of that time. Each was run before and
+after at tt and ss_cold with ``signoff sim signoff/blotherm.toml BENCH --corner CORNER --at fullscale=F -j 1``
+on commit 2d0bc86 (linearity at 0.6 V with ``--samples 0``, sine at 1.2 V), or as the deck that such a run
+wrote, changed in one line and run again with ngspice. Every figure comes from the extracted slice, which
+``signoff sim`` extracted in each run, with the clock tree as schematic. The CPU time is user plus system
+time, except for the search and block run of a whole bench, which take the time between their files
+as the table above does. Other simulations shared the machine (load average 3 to 18), and the same
+50 ps search took 117 s at light load and 151 s at heavy load, so a CPU time here is uncertain by up to
+30%. Where the table says so, the two runs of a pair were started together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU seconds before and after
+     - Figures that moved
+     - Kept
+   * - Longest step of the linearity search, 20 to 50 ps
+     - 162 and 117 at tt (search alone), 165 and 151 with both runs side by side
+     - Every threshold 26 to 38 uV higher at tt (16-step search, 1.7 uV resolution). In the 10-step bench,
+       13 of 30 thresholds one step (0.11 mV) higher at tt, inl_lsb 0.0023 to 0.0025 at tt, dnl_lsb 0.0059
+       to 0.0029 and inl_lsb 0.0029 to 0.0015 at ss_cold.
+     - no, because the shift is systematic and DNL moves toward passing
+   * - Longest step of the model's block run, 20 to 50 ps
+     - 68 and 46 at tt, 72 and 52 at ss_cold
+     - sndr_db 25.930 to 25.931 at tt and 25.925 to 25.926 at ss_cold, model_skew_ps 0.02 to 0.03 at
+       ss_cold. The kicks moved by at most 0.3 uV.
+     - no, because the SNDR moves toward passing
+   * - Longest step of the sine, 50 to 200 ps
+     - 462 and 440 at tt, 508 and 502 at ss_cold
+     - missed_samples 18 to 19 at tt, none at ss_cold
+     - no
+   * - Search saving only the rails it reads
+     - 19.1 and 19.8 for one bisection step
+     - none
+     - no, because it gains nothing
+   * - ``noopiter`` on the operating point of a metastability deck at ss_cold
+     - 2.28 and 1.48 for the operating point alone (313 and 212 iterations)
+     - node voltages of the operating point differ by up to 0.26 uV, and the bench was not rerun
+     - no
+
+The whole linearity bench took 235 s at tt and 241 s at ss_cold, of which the search took about 162 s and the
+model's block run about 70 s. The sine took 462 s at tt and 508 s at ss_cold. In one bisection step of the
+linearity search, 725 of the 796 time points are set by the 20 ps limit, and the operating point takes 1.8 of
+the 16 s. The sine takes 21421 time points in 413 ns, so its step is set by the clock, strobe and bridge edges
+rather than by the limit, which is why a longer limit gains little there. Each transient of the metastability
+bench spends about 4.6 of its 16 s on the operating point. Latency, ramp, metastability, power, kickback and
+range_toggle were not rerun, and no setting was kept, so the CPU time of CI is unchanged.
