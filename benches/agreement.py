@@ -33,8 +33,9 @@ def main():
     print(f"agreement: servo search and block runs at {fullscale:g} V full scale", flush=True)
     with ThreadPoolExecutor(max_workers=1) as pool:
         circuit = pool.submit(servo.search, fullscale)
+        blocks = model_runs.start_blocks(lsb)
         after0, after1, _ = thresholds.search(list(servo.TRANSITIONS), lsb)
-        parameters = model_runs.parameters(lsb, after0, after1, run)
+        parameters = model_runs.parameters(lsb, after0, after1, run, blocks)
         found, steps = circuit.result()
 
     # Compare each transition with the model's after the same previous codes

@@ -62,7 +62,7 @@ def patterns(lsb, after0, after1):
     return rows + [("last", [7.5 * lsb] * len(SLICES))]
 
 
-def kickback_control(rows, vdd):
+def kickback_control(rows, vdd, name):
     """Hold each pattern's inputs from just after one falling edge to the next, then save the taps and the tree."""
     lines = []
     for i, k in enumerate(SLICES):
@@ -78,23 +78,41 @@ def kickback_control(rows, vdd):
     nodes += [f"v(xcore.xslice{k}.{side})" for k in SLICES for side in ("refp", "refn")]
     stop = FIRST_EDGE + (len(rows) - 1) * PERIOD + 0.2e-9
     return [".control", "set num_threads=1", "save " + " ".join(nodes), f"tran 20p {stop:.4e}",
-            "wrdata blocks.txt " + " ".join(nodes), ".endc", ".end"], [node[2:-1].replace("xcore.", "") for node in nodes]
+            f"wrdata {name}.txt " + " ".join(nodes), ".endc", ".end"], [node[2:-1].replace("xcore.", "") for node in nodes]
 
 
-def kickback_and_tree(folder, lsb, vdd, after0, after1, header, netlist):
-    """Reference error at every slice before each edge after each pattern, and each slice's clock delay."""
+def start_kickback(folder, name, rows, lsb, vdd, header, netlist):
+    """Start a kickback and clock tree run of the given patterns, and return what reading it needs."""
     core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), SLICES)
     lines, _ = thresholds.circuit(netlist, core, ports, SLICES, lsb, vdd)
-    rows = patterns(lsb, after0, after1)
-    control, names = kickback_control(rows, vdd)
-    thresholds.run_ngspice(folder, "blocks", "\n".join(["* kickback and clock tree run of the model",
-                                                        f'.include "{header}"'] + lines + control) + "\n")
-    return read_blocks(folder, rows, names, vdd)
+    control, names = kickback_control(rows, vdd, name)
+    started = thresholds.start_ngspice(folder, name, "\n".join(["* kickback and clock tree run of the model",
+                                                                f'.include "{header}"'] + lines + control) + "\n")
+    return name, rows, names, started
 
 
-def read_blocks(folder, rows, names, vdd):
-    """Kick of each pattern at each slice, and the clock delays, from the kickback run's waveforms."""
-    data = measure.read_wrdata(Path(folder) / "blocks.txt", names)
+def finish_kickback(folder, vdd, run):
+    """Wait for a started kickback run, and read its kicks and clock delays."""
+    name, rows, names, started = run
+    thresholds.finish_ngspice(*started)
+    return read_blocks(folder, rows, names, vdd, name)
+
+
+def start_blocks(lsb):
+    """Start the kickback and clock tree run of codes 0 to 15 beside the threshold search, which it does not need.
+
+    Its two first patterns stand at the ideal thresholds and are not read. They give the codes the same
+    history as in a run behind the search's own presets, whose kicks a short run reads after the search.
+    """
+    header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    ideal = [(k - 8) * lsb for k in SLICES]
+    return start_kickback(folder, "blocks", patterns(lsb, ideal, ideal), lsb, float(os.environ["SIGNOFF_VDD"]),
+                          header, netlist)
+
+
+def read_blocks(folder, rows, names, vdd, name="blocks"):
+    """Kick of each pattern at each slice, and the clock delays, from a kickback run's waveforms."""
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", names)
 
     # Reference error from rest, which is the operating point with the clock low
     reads = [FIRST_EDGE + (n + 1) * PERIOD + CLOCK_MIDPOINT - BEFORE_EDGE for n in range(len(rows) - 1)]
@@ -143,12 +161,20 @@ def preamp_noise(folder, lsb, vdd, header, netlist):
     return found["noise_output_total"] / found["noise_gain"], found["noise_gain"]
 
 
-def parameters(lsb, after0, after1, run):
-    """Run the kickback, tree and noise decks of this corner and sample, and gather the model's parameters."""
+def parameters(lsb, after0, after1, run, blocks):
+    """Finish the block runs of this corner and sample, and gather the model's parameters.
+
+    blocks is the kickback run of the codes that start_blocks started beside the search.
+    """
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    print("model: kickback and clock tree run", flush=True)
-    kick, delays = kickback_and_tree(folder, lsb, vdd, after0, after1, header, netlist)
+    print("model: kickback run of the search's presets", flush=True)
+    presets = start_kickback(folder, "presets", patterns(lsb, after0, after1)[:3], lsb, vdd, header, netlist)
+    searched, _ = finish_kickback(folder, vdd, presets)
+    print("model: kickback and clock tree run of the codes", flush=True)
+    kick, delays = finish_kickback(folder, vdd, blocks)
+    for k in SLICES:
+        kick[k].update(search_after0=searched[k]["search_after0"], search_after1=searched[k]["search_after1"])
     print("model: preamplifier noise run", flush=True)
     sigma, gain = preamp_noise(folder, lsb, vdd, header, netlist)
     print(f"model: preamplifier gain {gain:.3f} at {NOISE_START:g} Hz in the noise run", flush=True)
@@ -162,7 +188,7 @@ def parameters(lsb, after0, after1, run):
                                "cells/blotherm.spice", "slope": GRADIENT_SLOPE, "span_v": LADDER_SPAN,
                      "taps": ladder_taps(lsb)},
         "skew": {"source": f"clock tree of the kickback run of {run} (blocks.log)", "delay_s": delays},
-        "kickback": {"source": f"kickback run of {run} (blocks.log)",
+        "kickback": {"source": f"kickback runs of {run} (blocks.log for the codes, presets.log for the search's presets)",
                      "previous_code_v": [[kick[k][f"code{c}"] for c in range(blotherm.CODES)] for k in SLICES],
                      "search_after0_v": [kick[k]["search_after0"] for k in SLICES],
                      "search_after1_v": [kick[k]["search_after1"] for k in SLICES]},

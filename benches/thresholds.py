@@ -224,6 +224,12 @@ def main():
     arguments = parser.parse_args()
     lsb = measure.lsb_of(float(os.environ["SIGNOFF_FULLSCALE"]))
     slices = list(range(1, 16)) if arguments.figure == "linearity" else [arguments.slice]
+
+    # Start the model's kickback run of the codes beside the search
+    if arguments.figure == "linearity":
+        from benches import model_runs
+        print("model: kickback and clock tree run of the codes started", flush=True)
+        blocks = model_runs.start_blocks(lsb)
     after0, after1, _ = search(slices, lsb)
 
     # Print each slice
@@ -253,9 +259,8 @@ def main():
     print(f"monotonic = {int(measure.is_monotonic(after0) and measure.is_monotonic(after1))}")
 
     # Run the model's block runs of this sample and convert the SNDR sine
-    from benches import model_runs
     from model import blotherm
-    parameters = model_runs.parameters(lsb, after0, after1, Path(os.environ["SIGNOFF_DIR"]).name)
+    parameters = model_runs.parameters(lsb, after0, after1, Path(os.environ["SIGNOFF_DIR"]).name, blocks)
     blotherm.report(parameters)
 
 
