@@ -105,8 +105,11 @@ with a fixed seed.
 Performance
 -----------
 
-Every figure below comes from one ``signoff run signoff/blotherm.toml`` of commit bbaccd6 on 6 cores, and
-the drawn slice's own row from ``signoff run signoff/slice.toml`` in the CI run named in the last column.
+Every figure below comes from one ``signoff run signoff/blotherm.toml`` of commit bbaccd6 on 6 cores, which
+ended in SIGNOFF PASS with its three planted faults caught, except the drawn slice's own offset row, which
+comes from ``signoff run signoff/slice.toml`` of commit 6911561. Later commits repaired the search's count of
+failed presets and moved the model's kickback run beside the search. The logs of that run hold no failed
+preset, and a linearity run at tt, nominal and two mismatch samples, printed the same figures afterwards.
 Every bench that holds comparator slices simulates the slice extracted from ``layout/slice.tcl`` in the
 same run (capacitance only). The clock tree, the wires between slices and the encoder are simulated from
 their netlists. The encoder runs through d_cosim with Verilator and is timed by OpenSTA on its routed
@@ -161,7 +164,12 @@ them.
    * - Offset sigma, slice 1, 30 mismatch samples
      - at most 4.4 mV
      - 3.46 mV
-     - mean 1.58 mV
+     - tt only
+     - extracted slice
+   * - Offset sigma of the drawn slice alone, 30 mismatch samples
+     - at most 4.4 mV
+     - 3.45 mV
+     - tt only
      - extracted slice
    * - Reference and ladder taps from rest before the next edge
      - at most 0.1 LSB
@@ -288,6 +296,19 @@ and the mismatch samples 25.10 to 25.80 dB. The agreement bench searches every t
 circuit at tt on both ranges with a servo, which reads D at 2.0 ns and bisects each transition in eight
 cycles, and compares them with the model's transitions, whose parameters come from block runs and never
 from the servo run. The largest difference is 0.0059 LSB.
+
+Encoder
+-------
+
+The encoder testbench runs in Icarus on the RTL and on the synthesised netlist with the kit's functional
+cell models, and compares D with a reference model that applies maj3 with the fixed ends to the
+thermometer code and counts the ones. A slice with both rails high or both low may be read either way, so
+the reference then accepts every code from the lowest to the highest that its readings give. The testbench
+runs every thermometer code, every slice undecided in both states at every code, every single bubble, and
+20000 random array outputs with a fixed seed. The reset test powers up with every rail unknown, lets the
+slices settle one at a time in a random order, and counts the D bits that are still X or Z. The routed
+encoder comes from the stock OpenROAD flow on sky130hd (``flow/route_encoder.sh``), and its constraints give
+the rails the arrival and slew that the latency bench measured at ss_cold and ff_hot.
 
 RANGE change
 ------------

@@ -101,7 +101,9 @@ name their runs, and say whether each figure comes from the schematic or from th
        netlist of ``flow/synth.tcl``, because its own synthesis merged the NAND levels and missed setup
        by 0.16 ns at ss_n40C_1v60 in the flow's own report. The SPEF comes from the platform's one
        extraction corner and is used at every corner. The sine, ramp and metastability benches, whose
-       strobe now stands earlier by the routed delay, and the crossings were not rerun.
+       strobe now stands earlier by the routed delay, were run again in the ``signoff run`` of commit bbaccd6:
+       the sine is at most 1 LSB off and the ramp 0 LSB at every corner and range, and the metastability
+       row finds no code more than 1 LSB off at ss_cold. The crossings were not rerun.
    * - R2
      - No bench is tied to the extracted slice, and the only configuration is of kind models, so a
        schematic latency can pass while the extracted slice misses.
@@ -350,3 +352,17 @@ the 16 s. The sine takes 21421 time points in 413 ns, so its step is set by the 
 rather than by the limit, which is why a longer limit gains little there. Each transient of the metastability
 bench spends about 4.6 of its 16 s on the operating point. Latency, ramp, metastability, power, kickback and
 range_toggle were not rerun, and no setting was kept, so the CPU time of CI is unchanged.
+
+The ``signoff run signoff/blotherm.toml -j 6`` of commit bbaccd6, with the model, the agreement bench, the
+encoder testbenches, the flow and three planted faults, took 83.0 minutes and 410 CPU minutes: 51.4 for the
+rows and 31.7 for the faults. The sign-off runs the faults side by side and gives each its share of the
+cores (two of six here, and two of eight in CI), so the moved-tap fault's 16 linearity runs took about 30
+minutes on two cores while most of the machine was idle. At 410 CPU minutes, 8 cores need at least 51
+minutes even if every core were busy throughout, so CI cannot reach 30 minutes without leaving out runs
+that the specification's rows need. Two changes shortened the longest runs without moving a figure. The
+servo search of the agreement bench runs as three transients of five transitions side by side (commit
+bbaccd6), which gave the same transitions as the single transient (0.0059 and 0.0039 LSB) in a third of
+the time. The model's kickback run of the codes starts beside the threshold search, and a short run reads
+the kicks of the search's presets after it (commit 049bd1c). At tt, on the nominal run and mismatch samples
+1 and 2, every printed figure and every parameter of the model came out identical, and a linearity run
+took 172 s against 235 s in the trials above, both with other runs on the machine.

@@ -210,3 +210,13 @@ its 1 mV and 100 uV cycles from those thresholds, so its time constant read low 
 38.1 ps with the repaired search, in the CI run of commit e8a7294). Every preset now lies 2 mV from its own test level, which forces the
 previous decision whenever it matters, and a failed preset is counted only in the steps where the interval
 is within 4 mV.
+
+Failed presets never counted
+----------------------------
+
+The threshold search counts a preset that failed to force its decision, but its two comparisons were
+written as ``let near0 = ... < 0.004``, which ngspice reads as input redirection from a file named
+``0.004``. Both vectors stayed unset, every search log said so 300 times, and no failed preset was ever
+counted. The comparisons now use ``lt``, and a unit test refuses a ``<`` or ``>`` on a ``let`` line
+(commit 6abdc53). The logs of the ``signoff run`` of commit bbaccd6, read again with the repaired rule, hold
+no failed preset in any linearity, offset, latency or agreement search, so no figure of that run changes.

@@ -61,6 +61,7 @@ netlists.
 | INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.307 LSB | tt | extracted slice |
 | DNL stretch goal | at most 0.25 LSB | 0.328 LSB, missed | tt | extracted slice |
 | Offset sigma, slice 1, 30 mismatch samples | at most 4.4 mV | 3.46 mV | tt | extracted slice |
+| Offset sigma of the drawn slice alone (`signoff/slice.toml`, commit 6911561) | at most 4.4 mV | 3.45 mV | tt | extracted slice |
 | Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.083 LSB | ss_cold, 0.6 V | extracted slice |
 | Threshold shift with the previous decision (project row) | at most 0.05 LSB | 0.0059 LSB | ss_cold | extracted slice |
 | SNDR, 0.6 V range, 16 mismatch samples | at least 24 dB | 25.10 dB | tt | model |
@@ -85,8 +86,8 @@ and LVS catches it.
 ## Open items
 
 `signoff/pending` lists every row, block and planted fault that is not built or not met yet, with its
-reason, and `make test` prints it. Every row of the specification is built and met except the DNL stretch
-goal. CI takes longer than the 30 minutes it aims at, and that stands in `signoff/pending` too.
+reason, and `make test` prints it. Every row of the specification is built and met, except the DNL stretch
+goal, which gates nothing. CI takes longer than the 30 minutes it aims at, and that stands in `signoff/pending` too.
 
 ## Known simulator limitation
 
