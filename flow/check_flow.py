@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import tempfile
 import xml.etree.ElementTree as ElementTree
@@ -14,6 +13,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "flow")
 STAGE = os.path.join("sky130hd", "encoder", "base")
 SDC = os.path.join(ROOT, "flow", "orfs", "constraint.sdc")
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+
+import encoder_delay  # noqa: E402
 CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95"}
 LATE_DERATE = 1.05
 EARLY_DERATE = 0.95
@@ -140,16 +142,10 @@ def violations(work=WORK):
 def run_sta(liberty, netlist, spef, sdc, folder):
     script = STA_SCRIPT % {"liberty": liberty, "netlist": netlist, "sdc": sdc, "spef": spef,
                            "late": LATE_DERATE, "early": EARLY_DERATE}
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl", dir=folder, delete=False) as handle:
-        handle.write(script)
-        script_path = handle.name
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", script_path],
-                                capture_output=True, text=True)
+        result = encoder_delay.run_script(script, folder)
     except FileNotFoundError:
         raise FlowError("sta (OpenSTA) is not on PATH")
-    finally:
-        os.unlink(script_path)
     output = result.stdout + result.stderr
     problems = [line for line in output.splitlines()
                 if line.startswith("@error") or re.match(r"\s*(Error|Warning)\b", line)]

@@ -72,22 +72,28 @@ class DelayError(Exception):
     pass
 
 
+def run_script(script, folder=None):
+    """Run an OpenSTA script on one thread from a temporary file, and return the finished process."""
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", dir=folder, delete=False) as handle:
+        handle.write(script)
+        script_path = handle.name
+    try:
+        return subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", script_path],
+                              capture_output=True, text=True)
+    finally:
+        os.unlink(script_path)
+
+
 def run_sta(liberty, netlist, top, slew, spef=None):
     script = STA_SCRIPT % {
         "liberty": liberty, "netlist": netlist, "top": top, "load": LOAD_PF,
         "slew": slew, "late": LATE_DERATE, "early": EARLY_DERATE,
         "parasitics": PARASITICS % spef if spef else "",
     }
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
-        handle.write(script)
-        script_path = handle.name
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", script_path],
-                                capture_output=True, text=True)
+        result = run_script(script)
     except FileNotFoundError:
         raise DelayError("sta (OpenSTA) is not on PATH")
-    finally:
-        os.unlink(script_path)
     output = result.stdout + result.stderr
     errors = [line for line in output.splitlines()
               if line.startswith("@error") or re.match(r"\s*Error\b", line)]
