@@ -365,4 +365,8 @@ bbaccd6), which gave the same transitions as the single transient (0.0059 and 0.
 the time. The model's kickback run of the codes starts beside the threshold search, and a short run reads
 the kicks of the search's presets after it (commit 049bd1c). At tt, on the nominal run and mismatch samples
 1 and 2, every printed figure and every parameter of the model came out identical, and a linearity run
-took 172 s against 235 s in the trials above, both with other runs on the machine.
+took 172 s against 235 s in the trials above, both with other runs on the machine. ``.ci/run`` on a clean clone of commit f1a4529
+with an empty HOME then took 71.3 minutes on 8 cores: 44.4 for the rows of ``signoff/blotherm.toml`` and
+23.1 for its planted faults, against 31.7 in the run of commit bbaccd6, with every figure identical to that
+run. The 30 minutes that CI aims at are out of reach for the reason above, and the item stands in
+``signoff/pending``.
