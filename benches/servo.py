@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Servo search of the whole circuit's transitions."""
 
 import os
@@ -261,19 +260,3 @@ def search(fullscale, name="servo"):
     write_steps(Path(folder) / f"{name}_steps.csv", steps, fullscale)
     return found, steps
 
-
-def main():
-    fullscale = float(os.environ["SIGNOFF_FULLSCALE"])
-    lsb = measure.lsb_of(fullscale)
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found, _ = search(fullscale)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for k, value in zip(TRANSITIONS, found):
-        print(f"transition_{k}_mv = {value * 1e3:.4f}")
-    _, largest = measure.worst(measure.threshold_error(found, lsb))
-    print(f"largest_error_lsb = {largest:.4f}")
-    print(f"cpu_minutes = {(end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime) / 60:.2f}")
-
-
-if __name__ == "__main__":
-    main()
