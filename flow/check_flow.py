@@ -17,8 +17,6 @@ sys.path.insert(0, os.path.join(ROOT, "flow"))
 
 import encoder_delay  # noqa: E402
 CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95"}
-LATE_DERATE = 1.05
-EARLY_DERATE = 0.95
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][+-]?\d+)?"
 
 # A virtual clock has no network to propagate, which OpenSTA warns about once per session
@@ -30,11 +28,7 @@ if {[catch {
   read_verilog {%(netlist)s}
   link_design encoder
   read_sdc {%(sdc)s}
-  read_spef {%(spef)s}
-  puts "@annotation"
-  report_parasitic_annotation
-  puts "@end"
-  set_timing_derate -late %(late)s
+%(parasitics)s  set_timing_derate -late %(late)s
   set_timing_derate -early %(early)s
   foreach port [all_outputs] {
     set name [get_full_name $port]
@@ -140,8 +134,9 @@ def violations(work=WORK):
 
 
 def run_sta(liberty, netlist, spef, sdc, folder):
-    script = STA_SCRIPT % {"liberty": liberty, "netlist": netlist, "sdc": sdc, "spef": spef,
-                           "late": LATE_DERATE, "early": EARLY_DERATE}
+    script = STA_SCRIPT % {"liberty": liberty, "netlist": netlist, "sdc": sdc,
+                           "parasitics": encoder_delay.PARASITICS % spef,
+                           "late": encoder_delay.LATE_DERATE, "early": encoder_delay.EARLY_DERATE}
     try:
         result = encoder_delay.run_script(script, folder)
     except FileNotFoundError:
@@ -240,7 +235,7 @@ def main():
             print(f"{name} = {count}")
         print(f"violations = {sum(counts.values())}")
 
-        print(f"check_flow: OpenSTA of the routed netlist with its SPEF, derate {LATE_DERATE}/{EARLY_DERATE}",
+        print(f"check_flow: OpenSTA of the routed netlist with its SPEF, derate {encoder_delay.LATE_DERATE}/{encoder_delay.EARLY_DERATE}",
               flush=True)
         corner_slacks, corner_reports = timing(args.work, folder=os.environ.get("SIGNOFF_DIR"))
         for corner, slacks in corner_slacks.items():
