@@ -32,8 +32,8 @@ name their runs, and say whether each figure comes from the schematic or from th
      - lvt transmission gates, 1.5 kohm budget from 0.9 to 1.5 V at every corner.
      - ``mux_resistance``: at most 663 ohm at tt, 1396 ohm at ss_cold, 492 ohm at ff_hot and 728 ohm at
        ff_hot with 1.62 V, after the gates were widened from 10 to 11 um (see the failure notes).
-       The sine at ss_cold passes (README table). The references were not probed in it, and the RANGE
-       toggle count is not run yet.
+       The sine at ss_cold passes (README table). The references were not probed in it. The RANGE toggle
+       row gives 10 sampling edges at ss_cold, at its limit (CI run of commit f1a4529).
    * - DR3
      - The preamplifier tail is in triode at the lowest tap at ss_cold with a 1.10 V common mode.
      - medium
@@ -67,8 +67,9 @@ name their runs, and say whether each figure comes from the schematic or from th
      - high
      - The linearity bench puts the 15 slices on the full ladder and reads the tap map from
        ``cells/blotherm.spice``.
-     - ``benches/thresholds.py`` builds its circuit from that file's slice lines. The planted tap fault
-       and the model are not built yet, and stand in ``signoff/pending``.
+     - ``benches/thresholds.py`` builds its circuit from that file's slice lines. The planted fault
+       ``tests/faults/moved_tap.patch`` moves comparator 14's narrow REFP tap two nodes in
+       ``cells/blotherm_core.py`` and fails the sndr row, which the CI run of commit f1a4529 confirmed.
    * - DR8
      - Under d_cosim the encoder draws no supply current, so a power figure leaves it out.
      - low
@@ -114,7 +115,8 @@ name their runs, and say whether each figure comes from the schematic or from th
      - ``signoff/slice.toml`` (kind analog) draws, checks and extracts the slice, and
        ``signoff/blotherm.toml`` lists it as a leaf cell with its layout, so every bench that holds slices
        simulates the slice extracted in the same run (CI run of commit e8a7294: SIGNOFF PASS for the slice,
-       and every built row of the whole circuit met). The agreement bench is not built yet.
+       and every built row of the whole circuit met). The agreement bench loads it too: in the CI run of
+       commit f1a4529 the largest difference from the model was 0.0059 LSB.
    * - R3
      - An undecided comparator sends the DAC a far code: the NAND SR latch holds T and TB both high while
        the StrongARM decides, the encoder ORs two edge codes (15 for a true 7 or 8), and the latch's time
