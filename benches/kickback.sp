@@ -1,6 +1,9 @@
 Blotherm kickback bench
 .include quantizer.spice
 
+* KLU takes the same time points as the default solver, about a fifth faster
+.options klu
+
 * input toggles between the ends of the range, so every comparator flips each cycle
 .param fullscale=1.2
 .param lsb={fullscale/16}

@@ -85,7 +85,7 @@ def main():
     core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), SLICES, keep_others=True)
     lines, _ = thresholds.circuit(netlist, core, ports, SLICES, lsb, vdd, lsb / 2)
     print(f"running {len(OVERDRIVES)} cycles beyond each threshold", flush=True)
-    thresholds.run_ngspice(folder, "latency", "\n".join(["* latency and time constant", f'.include "{header}"'] + lines
+    thresholds.run_ngspice(folder, "latency", "\n".join(["* latency and time constant", f'.include "{header}"', thresholds.SOLVER] + lines
                                                         + test_control(SLICES, list(zip(after0, after1)))) + "\n")
 
     # Time both rails of every counted cycle

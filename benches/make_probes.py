@@ -62,6 +62,7 @@ def encoder_cosim():
 
 LADDER = range(1, 32)
 REFERENCE_PROBES = [f"v(xcore.xslice{k}.{side})" for k in COMPARATORS for side in ("refp", "refn")]
+RAILS = ["v(vinp)", "v(vinn)"] + [f"v({rail}{k})" for rail in ("t", "tb") for k in COMPARATORS]
 
 
 def kickback_taps():
@@ -71,8 +72,9 @@ def kickback_taps():
             ".control", "set num_threads=1",
             "* rest values with the clock stopped",
             "op", "wrdata kickback_rest.txt " + " ".join(taps),
-            "save " + " ".join(taps), "tran 20p 52n",
-            "wrdata kickback_taps.txt " + " ".join(taps), ".endc"]
+            "save " + " ".join(taps + RAILS), "tran 20p 52n",
+            "wrdata kickback_taps.txt " + " ".join(taps),
+            "wrdata kickback_rails.txt " + " ".join(RAILS), ".endc"]
 
 
 def range_toggle_taps():

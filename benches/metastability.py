@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Codes at the DAC's edge with a comparator near its own threshold."""
 
+import argparse
 import os
 import re
 import sys
@@ -12,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 from benches import thresholds  # noqa: E402
 from model import measure  # noqa: E402
 
-SLICES = (4, 8, 12)
 DISTANCES = (1e-3, 100e-6, 10e-6, 1e-6)
 COMMON_MODE = thresholds.COMMON_MODE
 
@@ -98,9 +98,8 @@ def control(lsb, k, previous):
 
 
 def run_decks(folder, decks):
-    """Run the decks side by side, one ngspice thread each, and return their logs."""
-    running = [thresholds.start_ngspice(folder, name, text) for name, text in decks.items()]
-    return [thresholds.finish_ngspice(*started) for started in running]
+    """Run the decks one after another, one ngspice thread each, and return their logs."""
+    return [thresholds.run_ngspice(folder, name, text) for name, text in decks.items()]
 
 
 def read_codes(text, vdd):
@@ -125,20 +124,24 @@ def misses(found):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--slice", type=int, required=True, choices=range(1, 16), help="comparator to test")
+    slice_index = parser.parse_args().slice
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     lsb = measure.lsb_of(float(os.environ["SIGNOFF_FULLSCALE"]))
-    print(f"searching slices {', '.join(map(str, SLICES))} after each previous decision, {STEPS} steps, "
-          f"then {2 * len(DISTANCES)} codes each, in {2 * len(SLICES)} decks side by side", flush=True)
-    decks = {f"metastability_{k}_after{previous}": "\n".join(["* codes near a threshold", f'.include "{header}"']
-                                                              + circuit(netlist, vdd, lsb) + control(lsb, k, previous)) + "\n"
-             for k in SLICES for previous in (0, 1)}
+    print(f"searching slice {slice_index} after each previous decision, {STEPS} steps, "
+          f"then {2 * len(DISTANCES)} codes each, in two decks one after the other", flush=True)
+    decks = {f"metastability_{slice_index}_after{previous}": "\n".join(["* codes near a threshold", f'.include "{header}"', thresholds.SOLVER]
+                                                                       + circuit(netlist, vdd, lsb)
+                                                                       + control(lsb, slice_index, previous)) + "\n"
+             for previous in (0, 1)}
     text = "".join(run_decks(folder, decks))
 
     # Check the searches
     found = {(int(k), int(previous)): float(value) for k, previous, value in re.findall(r"(?m)^threshold (\d+) (\d) (\S+)\s*$", text)}
     presets = {(int(k), int(previous)): float(value) for k, previous, value in re.findall(r"(?m)^preset_misses (\d+) (\d) (\S+)\s*$", text)}
-    wanted = {(k, previous) for k in SLICES for previous in (0, 1)}
+    wanted = {(slice_index, previous) for previous in (0, 1)}
     if set(found) != wanted or set(presets) != wanted:
         raise SystemExit(f"searches found for {sorted(found)}, preset checks for {sorted(presets)}, wanted {sorted(wanted)}")
     if any(presets.values()):

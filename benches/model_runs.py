@@ -87,7 +87,8 @@ def start_kickback(folder, name, rows, lsb, vdd, header, netlist):
     lines, _ = thresholds.circuit(netlist, core, ports, SLICES, lsb, vdd)
     control, names = kickback_control(rows, vdd, name)
     started = thresholds.start_ngspice(folder, name, "\n".join(["* kickback and clock tree run of the model",
-                                                                f'.include "{header}"'] + lines + control) + "\n")
+                                                                f'.include "{header}"', thresholds.SOLVER]
+                                                               + lines + control) + "\n")
     return name, rows, names, started
 
 
@@ -99,7 +100,7 @@ def finish_kickback(folder, vdd, run):
 
 
 def start_blocks(lsb):
-    """Start the kickback and clock tree run of codes 0 to 15 beside the threshold search, which it does not need.
+    """Start the kickback and clock tree run of codes 0 to 15, which needs nothing from the threshold search.
 
     Its two first patterns stand at the ideal thresholds and are not read. They give the codes the same
     history as in a run behind the search's own presets, whose kicks a short run reads after the search.
@@ -164,15 +165,16 @@ def preamp_noise(folder, lsb, vdd, header, netlist):
 def parameters(lsb, after0, after1, run, blocks):
     """Finish the block runs of this corner and sample, and gather the model's parameters.
 
-    blocks is the kickback run of the codes that start_blocks started beside the search.
+    blocks is the kickback run of the codes that start_blocks started. It is waited for before the presets'
+    run starts, so that the bench never runs two simulations at once.
     """
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    print("model: kickback and clock tree run of the codes", flush=True)
+    kick, delays = finish_kickback(folder, vdd, blocks)
     print("model: kickback run of the search's presets", flush=True)
     presets = start_kickback(folder, "presets", patterns(lsb, after0, after1)[:3], lsb, vdd, header, netlist)
     searched, _ = finish_kickback(folder, vdd, presets)
-    print("model: kickback and clock tree run of the codes", flush=True)
-    kick, delays = finish_kickback(folder, vdd, blocks)
     for k in SLICES:
         kick[k].update(search_after0=searched[k]["search_after0"], search_after1=searched[k]["search_after1"])
     print("model: preamplifier noise run", flush=True)

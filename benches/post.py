@@ -26,6 +26,9 @@ TOGGLE_LSB = 0.1
 BEFORE_EDGE = 50e-12
 SETTLED_EDGES = 2
 
+# The kickback bench's square input decides every comparator at the edges from 2 ns, read 2.0 ns later
+DECISION_EDGES = 12
+
 
 def setting(name):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
@@ -93,6 +96,18 @@ def kickback(folder, lsb, vdd):
     print(f"worst tap {taps[tap]}, cycle {cycle}")
     print(f"worst_tap = {tap}")
     print(f"worst_cycle = {cycle}")
+
+    # Read every comparator's rails at the DAC's edge of each sampling edge but the last
+    names = ["vinp", "vinn"] + [f"{rail}{k}" for rail in ("t", "tb") for k in range(1, 16)]
+    rails = measure.read_wrdata(folder / "kickback_rails.txt", names)
+    edges = measure.edge_times(FIRST_EDGE - 2 * PERIOD, PERIOD, DECISION_EDGES) + CLOCK_MIDPOINT
+    count, wrong = measure.wrong_decisions(rails["time"], rails["vinp"] - rails["vinn"],
+                                           [rails[f"t{k}"] for k in range(1, 16)], [rails[f"tb{k}"] for k in range(1, 16)],
+                                           edges, DAC_EDGE, vdd)
+    for edge, comparator in wrong:
+        print(f"wrong decision of comparator {comparator + 1} at the DAC's edge after sampling edge {edge}")
+    print(f"decisions_read = {15 * len(edges)}")
+    print(f"wrong_decisions = {count}")
 
 
 def range_toggle(folder, vdd):

@@ -2,6 +2,9 @@ Blotherm power bench
 .include quantizer.spice
 .include $ROOT/build/encoder/encoder_cells.spice
 
+* KLU takes the same time points as the default solver, about a fifth faster
+.options klu
+
 * full-scale 117.5 MHz sine on the 1.2 V range, 20 cycles measured
 .param fullscale=1.2
 .param amplitude={fullscale/2}

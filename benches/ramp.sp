@@ -3,6 +3,9 @@ Blotherm ramp bench
 .include encoder_cosim.spice
 .include encoder_load.spice
 
+* KLU takes the same time points as the default solver, about a fifth faster
+.options klu
+
 * range and ramp, -9 to +9 LSB in 72 samples
 .param fullscale=1.2
 .param lsb={fullscale/16}

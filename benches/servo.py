@@ -237,7 +237,7 @@ def search(fullscale, name="servo"):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = []
     for group in GROUPS:
-        deck = (["* servo search of the transitions", f'.include "{header}"'] + circuit(netlist, vdd, lsb, group)
+        deck = (["* servo search of the transitions", f'.include "{header}"', thresholds.SOLVER] + circuit(netlist, vdd, lsb, group)
                 + control(f"{name}_{group[0]}", cycle_count(group)))
         started.append(thresholds.start_ngspice(folder, f"{name}_{group[0]}", "\n".join(deck) + "\n"))
     for run in started:

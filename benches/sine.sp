@@ -3,6 +3,9 @@ Blotherm sine bench
 .include encoder_cosim.spice
 .include encoder_load.spice
 
+* KLU takes the same time points as the default solver, about a fifth faster
+.options klu
+
 * -0.5 dBFS at 117.5 MHz, 100 samples
 .param fullscale=1.2
 .param amplitude={fullscale/2*10**(-0.5/20)}

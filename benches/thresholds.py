@@ -31,6 +31,10 @@ PRESET_TIMES = ("0", "2.5n", "2.6n", "6.5n", "6.6n", "10.5n", "10.6n", "20n")
 # the previous decision matters, so only those steps count a failed preset.
 PRESET_DISTANCE = 2e-3
 
+# KLU takes the same time points as the default solver in the transients, about a fifth faster.
+# It breaks .noise, so the noise deck goes without it.
+SOLVER = ".options klu"
+
 
 def split_core(text, slices, keep_others=False):
     """The core subcircuit with its own differential input on each searched comparator.
@@ -200,7 +204,7 @@ def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS,
     lines, schematic = circuit(netlist, core, ports, slices, lsb, vdd, unused)
     print(f"searching {len(slices)} thresholds after each previous decision, {steps} steps, "
           f"slice {'schematic' if schematic else 'from the netlist'}", flush=True)
-    text = run_ngspice(folder, "search", "\n".join(["* comparator threshold search", f'.include "{header}"']
+    text = run_ngspice(folder, "search", "\n".join(["* comparator threshold search", f'.include "{header}"', SOLVER]
                                                     + lines + search_control(slices, lsb, steps, window)) + "\n")
     after0, after1, missed = read_thresholds(text, slices)
 
@@ -225,11 +229,6 @@ def main():
     lsb = measure.lsb_of(float(os.environ["SIGNOFF_FULLSCALE"]))
     slices = list(range(1, 16)) if arguments.figure == "linearity" else [arguments.slice]
 
-    # Start the model's kickback run of the codes beside the search
-    if arguments.figure == "linearity":
-        from benches import model_runs
-        print("model: kickback and clock tree run of the codes started", flush=True)
-        blocks = model_runs.start_blocks(lsb)
     after0, after1, _ = search(slices, lsb)
 
     # Print each slice
@@ -258,8 +257,11 @@ def main():
     print(f"inl_lsb = {max(result[3] for result in results):.4f}")
     print(f"monotonic = {int(measure.is_monotonic(after0) and measure.is_monotonic(after1))}")
 
-    # Run the model's block runs of this sample and convert the SNDR sine
+    # Run the model's block runs of this sample one after another, then convert the SNDR sine
+    from benches import model_runs
     from model import blotherm
+    print("model: kickback and clock tree run of the codes started", flush=True)
+    blocks = model_runs.start_blocks(lsb)
     parameters = model_runs.parameters(lsb, after0, after1, Path(os.environ["SIGNOFF_DIR"]).name, blocks)
     blotherm.report(parameters)
 

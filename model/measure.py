@@ -292,6 +292,37 @@ def settle_error(samples, rest, lsb):
     return float(deviation[tap, cycle]), int(tap), int(cycle)
 
 
+# Decisions on the rails
+
+def wrong_decisions(time, differential, t_rails, tb_rails, edges, read_delay, vdd):
+    """Rails that do not hold the decision that the input asks for, read read_delay after each sampling edge.
+
+    The input's sign at each edge sets the decision of every comparator, so the input must lie far beyond
+    every threshold there. A decided rail pair has T and TB within 20% of opposite rails.
+    Returns the count of wrong rail pairs and a list of (edge index, comparator index) for each.
+    """
+    t_rails, tb_rails = np.asarray(t_rails, dtype=float), np.asarray(tb_rails, dtype=float)
+    if t_rails.ndim != 2 or t_rails.shape != tb_rails.shape or t_rails.shape[1] != len(time):
+        raise MeasureError(f"need T and TB as comparators x points, got {t_rails.shape} and {tb_rails.shape}")
+    if not vdd > 0:
+        raise MeasureError(f"VDD must be positive, got {vdd}")
+    edges = np.asarray(edges, dtype=float)
+    decisions = sample(time, differential, edges) > 0
+    reads = edges + read_delay
+
+    # Refuse a read past the end of the run
+    sample(time, differential, reads)
+
+    # Check both rails of every comparator at each read
+    wrong = []
+    for index, (decision, read) in enumerate(zip(decisions, reads)):
+        high = np.array([np.interp(read, time, rail) for rail in (t_rails if decision else tb_rails)])
+        low = np.array([np.interp(read, time, rail) for rail in (tb_rails if decision else t_rails)])
+        for comparator in np.flatnonzero((high < 0.8 * vdd) | (low > 0.2 * vdd)):
+            wrong.append((index, int(comparator)))
+    return len(wrong), wrong
+
+
 # Settling after a RANGE change
 
 def settling_edge(samples, rest, tolerance):

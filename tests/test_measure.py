@@ -518,3 +518,54 @@ def test_range_toggle_refuses_broken_runs(tmp_path):
     # RANGE that never falls
     toggle_run(tmp_path, lowered=200e-9)
     assert "RANGE must rise once" in run_post(tmp_path).stderr
+
+
+def decision_rails(decisions, swapped=(), undecided=()):
+    """Rails of three comparators that follow a square input, deciding 0.3 ns after each edge."""
+    time = np.linspace(0, 8e-9, 801)
+    edges = np.array([0.5e-9, 2.5e-9, 4.5e-9])
+    differential = np.zeros_like(time)
+    t_rails = np.zeros((3, time.size))
+    for edge, decision in zip(edges, decisions):
+        differential[time >= edge - 0.4e-9] = 0.3 if decision else -0.3
+        for comparator in range(3):
+            level = decision != (comparator in swapped)
+            if comparator in undecided:
+                continue
+            t_rails[comparator, time >= edge + 0.3e-9] = VDD if level else 0.0
+    tb_rails = VDD - t_rails
+    for comparator in undecided:
+        t_rails[comparator] = tb_rails[comparator] = VDD
+    return time, differential, t_rails, tb_rails, edges
+
+
+def test_wrong_decisions_of_correct_rails():
+    from model.measure import wrong_decisions
+    time, differential, t_rails, tb_rails, edges = decision_rails([1, 0, 1])
+    assert wrong_decisions(time, differential, t_rails, tb_rails, edges, 1.0e-9, VDD) == (0, [])
+
+
+def test_wrong_decisions_counts_crossed_and_undecided_rails():
+    from model.measure import wrong_decisions
+    time, differential, t_rails, tb_rails, edges = decision_rails([0, 1, 0], swapped=[1])
+    assert wrong_decisions(time, differential, t_rails, tb_rails, edges, 1.0e-9, VDD) == (3, [(0, 1), (1, 1), (2, 1)])
+    time, differential, t_rails, tb_rails, edges = decision_rails([1, 1, 0], undecided=[2])
+    assert wrong_decisions(time, differential, t_rails, tb_rails, edges, 1.0e-9, VDD)[0] == 3
+
+
+def test_wrong_decisions_reads_at_the_given_delay():
+    from model.measure import wrong_decisions
+    time, differential, t_rails, tb_rails, edges = decision_rails([1, 0, 1])
+    # Before the rails move, each read still holds the previous decision, or 0 at the first edge
+    assert wrong_decisions(time, differential, t_rails, tb_rails, edges, 0.1e-9, VDD)[0] == 9
+
+
+def test_wrong_decisions_refuses_bad_input():
+    from model.measure import wrong_decisions
+    time, differential, t_rails, tb_rails, edges = decision_rails([1, 0, 1])
+    with pytest.raises(MeasureError):
+        wrong_decisions(time, differential, t_rails[:2], tb_rails, edges, 1.0e-9, VDD)
+    with pytest.raises(MeasureError):
+        wrong_decisions(time, differential, t_rails, tb_rails, edges, 4.0e-9, VDD)
+    with pytest.raises(MeasureError):
+        wrong_decisions(time, differential, t_rails, tb_rails, edges, 1.0e-9, 0.0)
