@@ -70,6 +70,9 @@ name their runs, and say whether each figure comes from the schematic or from th
      - ``benches/thresholds.py`` builds its circuit from that file's slice lines. The planted fault
        ``tests/faults/moved_tap.patch`` moves comparator 14's narrow REFP tap two nodes in
        ``cells/blotherm_core.py`` and fails the sndr row, which the CI run of commit f1a4529 confirmed.
+       The fault now aims at ``sndr_nominal``, the same limit on the model without mismatch from one
+       linearity run at tt, which it fails at 22.66 dB (``signoff sim ... linearity --corner tt
+       --samples 0`` on a patched copy of commit c94e1b9).
    * - DR8
      - Under d_cosim the encoder draws no supply current, so a power figure leaves it out.
      - low

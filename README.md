@@ -77,9 +77,10 @@ netlists.
 
 The planted faults are entries of `signoff/blotherm.toml` and `signoff/slice.toml`, each a patch that the
 sign-off applies to a copy of the project. `tests/faults/crossed_rails.patch` crosses comparator 8's rails
-where the core netlist joins them to T8 and TB8, and the latency bench catches it.
-`tests/faults/moved_tap.patch` moves comparator 14's narrow REFP tap two nodes up, and the model's SNDR
-falls below 24 dB. `tests/faults/maj3_middle.patch` reduces the encoder's maj3 to its middle input, and the
+where the core netlist joins them to T8 and TB8, and the kickback bench, which reads every comparator's
+rails at the DAC's edge, catches it (row `full_swing_decisions`). `tests/faults/moved_tap.patch` moves
+comparator 14's narrow REFP tap two nodes up, and the model's SNDR without mismatch falls below 24 dB
+(row `sndr_nominal`). `tests/faults/maj3_middle.patch` reduces the encoder's maj3 to its middle input, and the
 encoder testbench catches it. `tests/faults/cut_tail.patch` cuts the tail connection in the layout script,
 and LVS catches it.
 
