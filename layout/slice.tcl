@@ -165,21 +165,26 @@ set vss_left_x 6.0
 set range_b_x 11.95
 set range_x 12.65
 set vdd_x 18.4
-set vinp_x 19.6
-set vinn_x 20.3
-set nbias_x 21.0
+set shield_p_x 19.3
+set vinp_x 19.9
+set shield_n_x 20.5
+set vinn_x 21.1
 set vss_x 21.9
 set refn_x 22.9
 set refp_x 23.6
+set nbias_x 24.5
 
 # Shared lines, bottom edge to top edge
-foreach {x w} [list $vss_left_x 0.8 $range_b_x 0.4 $range_x 0.4 $vdd_x 1.0 \
-                   $vinp_x 0.4 $vinn_x 0.4 $nbias_x 0.4 $vss_x 0.8] {
+# VINP and VINN each run between two VSS lines of the same width and gap, so
+# that supply and bias noise reaches both inputs alike; NBIAS is kept clear of them.
+foreach {x w} [list $vss_left_x 0.8 $range_b_x 0.4 $range_x 0.4 $vdd_x 1.0 $shield_p_x 0.4 \
+                   $vinp_x 0.4 $shield_n_x 0.4 $vinn_x 0.4 $vss_x 0.8 $nbias_x 0.4] {
     vwire metal1 $x 0 $height $w
 }
 hwire metal2 31.0 $vss_left_x $vss_x
-via1 $vss_left_x 31.0
-via1 $vss_x 31.0
+foreach x [list $vss_left_x $shield_p_x $shield_n_x $vss_x] {
+    via1 $x 31.0
+}
 
 # Ladder segment, one resistor at each quarter of the height
 set ladder_y {14.0 42.0}
