@@ -73,6 +73,18 @@ def sine(folder, lsb, vdd):
     codes(folder, "sine", 100, measure.sine_signal(amplitude, 117.5e6), lsb, vdd)
 
 
+def sine_supply(folder, lsb, vdd):
+    sine(folder, lsb, vdd)
+
+    # Core's own supply, VDD less VSS at its pins, from the first sampling edge on
+    data = measure.read_wrdata(folder / "sine_supply.txt", ["vdd_core", "vss_core"])
+    lowest, highest, ground = measure.supply_span(data["time"], data["vdd_core"], data["vss_core"], FIRST_EDGE)
+    print(f"core_supply_min_v = {lowest:.4f}")
+    print(f"core_supply_max_v = {highest:.4f}")
+    print(f"supply_bounce_mv = {(highest - lowest) * 1e3:.2f}")
+    print(f"ground_bounce_mv = {ground * 1e3:.2f}")
+
+
 def kickback(folder, lsb, vdd):
     ladder = [f"lad{n}" for n in range(1, 32)]
     taps = REFERENCES + ladder
@@ -160,7 +172,8 @@ def main():
         range_toggle(folder, vdd)
         return
     lsb = measure.lsb_of(float(setting("fullscale")))
-    {"ramp": ramp, "sine": sine, "kickback": kickback, "power": power}[bench](folder, lsb, vdd)
+    benches = {"ramp": ramp, "sine": sine, "sine_supply": sine_supply, "kickback": kickback, "power": power}
+    benches[bench](folder, lsb, vdd)
 
 
 if __name__ == "__main__":

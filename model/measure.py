@@ -421,6 +421,24 @@ def average_power(time, volts, amps, t0, t1):
     return float(energy / (t1 - t0))
 
 
+def supply_span(time, high, low, start):
+    """Lowest and highest of high - low from start to the end, in volts, and the largest |low| there."""
+    time = np.asarray(time, dtype=float)
+    high = np.asarray(high, dtype=float)
+    low = np.asarray(low, dtype=float)
+    if not (time.shape == high.shape == low.shape) or time.ndim != 1 or time.size < 2:
+        raise MeasureError(f"need matching rail waveforms over time, got {high.shape} and {low.shape} "
+                           f"over {time.shape}")
+    if not (np.isfinite(time).all() and np.isfinite(high).all() and np.isfinite(low).all()):
+        raise MeasureError("rail waveforms contain NaN or infinite values")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:.4g} s lies outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    inside = time >= start
+    supply = high[inside] - low[inside]
+    return float(supply.min()), float(supply.max()), float(np.abs(low[inside]).max())
+
+
 # Command line
 
 def _print_figure(name, value):

@@ -11,7 +11,7 @@ import pytest
 from model.measure import (
     MeasureError, average_power, code_error, codes_at, dnl_inl, edge_times, ideal_code,
     ideal_thresholds, is_monotonic, main, ramp_signal, read_numbers, read_wrdata,
-    settle_error, settling_edge, sine_signal, threshold_error, worst)
+    settle_error, settling_edge, sine_signal, supply_span, threshold_error, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 LSB_WIDE = 1.2 / 16
@@ -518,3 +518,49 @@ def test_range_toggle_refuses_broken_runs(tmp_path):
     # RANGE that never falls
     toggle_run(tmp_path, lowered=200e-9)
     assert "RANGE must rise once" in run_post(tmp_path).stderr
+
+
+# Supply span
+
+def supply_rails(dip=-0.03, lift=0.01):
+    time = np.linspace(0, 20e-9, 2001)
+    low = np.zeros_like(time)
+    low[(time > 12e-9) & (time < 12.2e-9)] = lift
+    low[(time > 15e-9) & (time < 15.2e-9)] = dip
+    high = VDD + 0.5 * low
+    high[(time > 1e-9) & (time < 1.5e-9)] = 0.5
+    return time, high, low
+
+
+def test_supply_span_known_answer():
+    time, high, low = supply_rails()
+    lowest, highest, ground = supply_span(time, high, low, FIRST_EDGE)
+    assert lowest == pytest.approx(VDD - 0.005)
+    assert highest == pytest.approx(VDD + 0.015)
+    assert ground == pytest.approx(0.03)
+
+
+def test_supply_span_ground_in_both_signs():
+    time, high, low = supply_rails(dip=-0.01, lift=0.04)
+    assert supply_span(time, high, low, FIRST_EDGE)[2] == pytest.approx(0.04)
+    time, high, low = supply_rails(dip=-0.04, lift=0.01)
+    assert supply_span(time, high, low, FIRST_EDGE)[2] == pytest.approx(0.04)
+
+
+def test_supply_span_ignores_start_up_only_before_start():
+    time, high, low = supply_rails()
+    assert supply_span(time, high, low, 0.0)[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "start"])
+def test_supply_span_rejects_bad_input(case):
+    time, high, low = supply_rails()
+    start = FIRST_EDGE
+    if case == "nan":
+        high[500] = np.nan
+    elif case == "short":
+        low = low[:-1]
+    else:
+        start = 30e-9
+    with pytest.raises(MeasureError):
+        supply_span(time, high, low, start)
