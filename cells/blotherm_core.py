@@ -4,6 +4,7 @@
 from pathlib import Path
 
 SLICES = 16
+DECAPS = 32
 
 
 def taps(k):
@@ -34,6 +35,13 @@ def core():
               "xrange_n RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
               "xrange_p RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58",
               "crange_wire RANGE VSS 80f", "crange_b_wire RANGE_B VSS 80f", ""]
+
+    # The latches and clock tree draw about 3.4 pC a cycle (0.90 and 0.65 mW at 1.8 V and 250 MS/s), which
+    # moves 100 pF by 34 mV. With 1 nH in each rail, 100 pF rings near 356 MHz, clear of the clock's 250 and
+    # 500 MHz. Channels of 4 um keep each gate's series resistance near 9 ohm, at 3.2 pF a gate at ss_cold.
+    lines += [f"* supply decoupling, {DECAPS} nfet gates of 100 x 4 um, about 100 pF",
+              f"xdecap VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 m={DECAPS}",
+              ""]
 
     lines += ["* input distribution wires", "cvinp_wire VINP VSS 40f", "cvinn_wire VINN VSS 40f", ""]
 
