@@ -175,8 +175,8 @@ set refp_x 23.6
 set nbias_x 24.5
 
 # Shared lines, bottom edge to top edge
-# VINP and VINN each run between two VSS lines of the same width and gap, so
-# that supply and bias noise reaches both inputs alike; NBIAS is kept clear of them.
+# VINP and VINN each run between two VSS lines at the same gap, so that supply and
+# bias noise reach both inputs alike. NBIAS runs right of the reference lines.
 foreach {x w} [list $vss_left_x 0.8 $range_b_x 0.4 $range_x 0.4 $vdd_x 1.0 $shield_p_x 0.4 \
                    $vinp_x 0.4 $shield_n_x 0.4 $vinn_x 0.4 $vss_x 0.8 $nbias_x 0.4] {
     vwire metal1 $x 0 $height $w
