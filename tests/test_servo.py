@@ -234,7 +234,8 @@ def test_the_deck_clocks_like_the_sine_deck(tmp_path):
     netlist.write_text(".subckt slice A\n.ends\n.subckt clock_tree A\n.ends\n")
     lines = "\n".join(servo.circuit(netlist, VDD, LSB_NARROW)).split("\n")
     clocks = [line for line in lines if line.startswith("vclk ")]
-    sine = (ROOT / "benches" / "sine.sp").read_text()
+    assert re.search(r"(?m)^\.include sine_stimulus\.spice$", (ROOT / "benches" / "sine.sp").read_text())
+    sine = (ROOT / "benches" / "sine_stimulus.spice").read_text()
     assert len(clocks) == 1 and clocks[0].split("pulse(")[1].split()[2] == "2.0000e-09"
     assert re.search(r"(?m)^vclk clk_source 0 pulse\(0 \{vdd\} 2n 50p 50p 1.95n \{period\}\)$", sine)
     assert sum(line.startswith("vstrobe ") for line in lines) == 1
