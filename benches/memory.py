@@ -27,10 +27,10 @@ SHARED_SLICES = (4, 8)
 # A previous sample never lies beyond the full scale, so a far preset of an end slice is clipped there
 FULL_SCALE_LSB = 8
 
-# Every slice lies within a few hundredths of an LSB of ideal at each corner without mismatch, so 8 steps
-# across 0.5 LSB end within 0.001 LSB of each threshold, and a shift is known to 0.002 LSB.
+# The window holds a threshold 0.2 LSB from ideal after a 7 LSB step, as the extracted slice gives at
+# ss_cold. 8 steps across 0.7 LSB end within 0.0014 LSB of each threshold, so a shift is known to 0.003 LSB.
 STEPS = 8
-WINDOW = 0.25
+WINDOW = 0.35
 
 # One sampling edge every period from 0.5 ns. The input moves 2 ns after each edge and each
 # decision is read 1.9 ns after its edge, before the input moves again.

@@ -122,3 +122,18 @@ def test_a_threshold_at_the_end_of_its_window_is_a_problem():
     edge = (0.25 - 0.001) * LSB
     problems = memory.window_problems({(8, 0): edge, (9, 0): LSB}, {(8, 0): 0.0, (9, 0): LSB}, LSB, 8, 0.25)
     assert len(problems) == 1 and "threshold 8" in problems[0]
+
+
+# Shared input
+
+def test_the_shared_input_drives_every_slice_from_the_searched_source(tmp_path):
+    from benches import thresholds
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slice A\n.ends\n.subckt ladder_segment A\n.ends\n.subckt clock_tree A\n.ends\n")
+    core, ports = thresholds.split_core((memory.ROOT / "cells" / "blotherm.spice").read_text(), [], keep_others=True)
+    lines, schematic = memory.shared_circuit(str(netlist), core, ports, 8, LSB, 1.62)
+    instance = [line for line in lines if line.startswith("xcore ")]
+    assert len(instance) == 1 and instance[0].split()[3:5] == ["vinp8", "vinn8"]
+    assert len(re.findall(r"(?m)^xslice\d+ VINP VINN ", core)) == 15
+    assert sorted(line.split()[0] for line in lines if re.match(r"v[pn]\d", line)) == ["vn8", "vp8"]
+    assert not schematic
