@@ -21,8 +21,9 @@ PRESET_VOLTS = thresholds.PRESET_DISTANCE
 DISTANCES_LSB = (0.5, 2, 7)
 
 # Slices searched on the shared input, one deck each. Giving every slice its own input in the split core
-# leaves 25 to 40% of the shift out at 2 and 7 LSB, and slice 12 mirrors slice 4.
-SHARED_SLICES = (4, 8)
+# leaves 25 to 40% of the shift out at 2 and 7 LSB. Slice 4 (and its mirror, slice 12) shifted less than
+# slice 8 at every corner, and the split core shifts least toward the ends.
+SHARED_SLICES = (8,)
 
 # A previous sample never lies beyond the full scale, so a far preset of an end slice is clipped there
 FULL_SCALE_LSB = 8
@@ -39,6 +40,10 @@ FIRST_EDGE = 0.5e-9
 MOVE = 2e-9
 RAMP = 100e-12
 READ = 1.9e-9
+
+# A 50 ps print step moves both thresholds of a pair alike, so the shift stays within 0.15 mV of the
+# shift with 20 ps (extracted slice 8 at ss_cold) in two thirds of the time.
+TRAN_STEP = "50p"
 
 
 def distances(lsb):
@@ -114,8 +119,7 @@ def memory_control(slices, lsb, steps=STEPS, window=WINDOW, spans=None):
                             f"  let shape[{2 * index + 1}] = {COMMON_MODE} {sign} {name}{j} / 2"]
             control.append(f"  alter @{source}[pwl] = shape")
 
-    # A 20 ps print step as in the threshold search
-    control += [f"  tran 20p {edge(len(levels) - 1) + READ + 0.1e-9:.4e}"]
+    control += [f"  tran {TRAN_STEP} {edge(len(levels) - 1) + READ + 0.1e-9:.4e}"]
     for i, k in enumerate(slices):
         control.append(f"  let rails = v(t{k}) - v(tb{k})")
         for j, span in enumerate(spans):

@@ -56,7 +56,7 @@ def test_inputs_move_between_edges_and_decisions_are_read_before_the_next_move()
     assert times[:3] == pytest.approx([0, 2.5e-9, 2.6e-9])
     reads = [float(value) for value in re.findall(r"meas tran \w+ find rails at=(\S+)", lines)]
     assert reads == pytest.approx([6.4e-9, 10.4e-9, 14.4e-9, 18.4e-9])
-    stop = float(re.search(r"tran 20p (\S+)", lines)[1])
+    stop = float(re.search(r"tran 50p (\S+)", lines)[1])
     assert stop > reads[-1]
 
 
