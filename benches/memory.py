@@ -198,21 +198,20 @@ def deck(slices, lsb, shared, steps=STEPS, window=WINDOW, spans=None):
     print(f"searching slice{'s' if len(slices) > 1 else ''} {', '.join(map(str, slices))} after a previous sample "
           f"{', '.join(f'{span * 1e3:.2f}' for span in spans)} mV below and above, {steps} steps, "
           f"{'shared' if shared else 'own'} input, slice {'schematic' if schematic else 'from the netlist'}", flush=True)
-    return "\n".join(["* threshold search after a previous input step", f'.include "{header}"']
+    return "\n".join(["* threshold search after a previous input step", f'.include "{header}"', thresholds.SOLVER]
                      + lines + memory_control(slices, lsb, steps, window, spans)) + "\n"
 
 
 def search(groups, lsb, shared, steps=STEPS, window=WINDOW, spans=None):
     """Thresholds after a previous sample at each distance below and above, with the problems found.
 
-    Each group of slices is one deck, and the decks run side by side.
+    Each group of slices is one deck, and the decks run one after another.
     """
     folder = os.environ["SIGNOFF_DIR"]
     spans = distances(lsb) if spans is None else spans
     decks = {f"memory_{'shared' if shared else 'split'}_{'_'.join(map(str, group))}": deck(group, lsb, shared, steps, window, spans)
              for group in groups}
-    running = [thresholds.start_ngspice(folder, name, text) for name, text in decks.items()]
-    logs = [thresholds.finish_ngspice(*started) for started in running]
+    logs = [thresholds.run_ngspice(folder, name, text) for name, text in decks.items()]
     after0, after1, problems = {}, {}, []
     for group, log in zip(groups, logs):
         found0, found1, missed = read_memory(log, group, len(spans))
