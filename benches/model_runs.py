@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import thresholds  # noqa: E402
+from benches import servo, thresholds  # noqa: E402
 from model import blotherm, measure  # noqa: E402
 
 SLICES = list(range(1, 16))
@@ -30,6 +30,10 @@ LADDER_SPAN = 0.6
 # .noise at the slice in the middle of the ladder, latch in reset
 NOISE_SLICE = 8
 NOISE_START, NOISE_STOP = 1e4, 1e11
+
+# .ac of the whole core at the middle slice's threshold, latch in reset
+RESPONSE_SLICE = 8
+RESPONSE_LOW = 1e3
 
 
 def ladder_taps(lsb):
@@ -62,9 +66,9 @@ def patterns(lsb, after0, after1):
     return rows + [("last", [7.5 * lsb] * len(SLICES))]
 
 
-def kickback_control(rows, vdd, name):
+def kickback_control(rows, vdd, name, probes=()):
     """Hold each pattern's inputs from just after one falling edge to the next, then save the taps and the tree."""
-    lines = []
+    lines = list(probes)
     for i, k in enumerate(SLICES):
         for source, sign in ((f"vp{k}", 1), (f"vn{k}", -1)):
             points = []
@@ -81,11 +85,11 @@ def kickback_control(rows, vdd, name):
             f"wrdata {name}.txt " + " ".join(nodes), ".endc", ".end"], [node[2:-1].replace("xcore.", "") for node in nodes]
 
 
-def start_kickback(folder, name, rows, lsb, vdd, header, netlist):
+def start_kickback(folder, name, rows, lsb, vdd, header, netlist, probes=()):
     """Start a kickback and clock tree run of the given patterns, and return what reading it needs."""
     core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), SLICES)
     lines, _ = thresholds.circuit(netlist, core, ports, SLICES, lsb, vdd)
-    control, names = kickback_control(rows, vdd, name)
+    control, names = kickback_control(rows, vdd, name, probes)
     started = thresholds.start_ngspice(folder, name, "\n".join(["* kickback and clock tree run of the model",
                                                                 f'.include "{header}"'] + lines + control) + "\n")
     return name, rows, names, started
@@ -161,20 +165,70 @@ def preamp_noise(folder, lsb, vdd, header, netlist):
     return found["noise_output_total"] / found["noise_gain"], found["noise_gain"]
 
 
-def parameters(lsb, after0, after1, run, blocks):
+def response_control(slice_index, frequency):
+    """One .ac point at a low frequency and one at frequency, each echoing the output's gain and phase."""
+    output = f"v(xcore.xslice{slice_index}.outp) - v(xcore.xslice{slice_index}.outn)"
+    control = [".control", "set num_threads=1"]
+    for name, point in (("low", RESPONSE_LOW), ("high", frequency)):
+        control += [f"ac lin 1 {point:.6e} {point:.6e}", f"let response = {output}", "let gain = mag(response)",
+                    "let phase = ph(response)", f"echo response_{name}_gain $&gain", f"echo response_{name}_phase $&phase"]
+    return control + [".endc", ".end"]
+
+
+def preamp_response(folder, lsb, vdd, header, netlist, frequency):
+    """Gain ratio and phase lag from the input pins to the middle slice's preamplifier output at frequency.
+
+    The whole core is driven through 100 ohm a side as in the sine deck, so the input wires and every slice's
+    gates load the input as they do there. Returns the single pole that gives the same gain ratio, the
+    delay that gives the rest of the lag, the gain ratio and the lag in radians.
+    """
+    lines = ["* preamplifier response of the model", f'.include "{header}"'] + servo.core_includes(netlist)
+    lines += thresholds.sources(vdd, lsb) + [
+        "* differential input through 100 ohm each side",
+        f"vinp inp_source 0 dc {thresholds.COMMON_MODE} ac 0.5", "rinp inp_source vinp 100",
+        f"vinn inn_source 0 dc {thresholds.COMMON_MODE} ac 0.5 180", "rinn inn_source vinn 100",
+        (ROOT / "benches" / "encoder_load.spice").read_text(),
+        "xcore vdd 0 vinp vinn vreft vrefb ibias range clk " + " ".join(f"t{k}" for k in SLICES) + " "
+        + " ".join(f"tb{k}" for k in SLICES) + " blotherm"]
+    text = thresholds.run_ngspice(folder, "response", "\n".join(lines + response_control(RESPONSE_SLICE, frequency)) + "\n")
+    names = [f"response_{point}_{value}" for point in ("low", "high") for value in ("gain", "phase")]
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(response_\w+) (\S+)\s*$", text) if name in names}
+    if sorted(found) != sorted(names):
+        raise SystemExit("the response run printed no gain or phase, see response.log")
+    ratio = found["response_high_gain"] / found["response_low_gain"]
+    lag = float(np.angle(np.exp(1j * (found["response_low_phase"] - found["response_high_phase"]))))
+    if not found["response_low_gain"] > 0 or not 0 < ratio <= 1 or not 0 <= lag < np.pi / 2:
+        raise SystemExit(f"the response run gave gain {found['response_low_gain']}, ratio {ratio} and lag {lag} rad")
+    omega = 2 * np.pi * frequency
+    pole = np.sqrt(1 / ratio ** 2 - 1) / omega
+    return pole, (lag - np.arctan(omega * pole)) / omega, ratio, lag
+
+
+def parameters(lsb, after0, after1, run, blocks=None, probes=(), response_at=None):
     """Finish the block runs of this corner and sample, and gather the model's parameters.
 
-    blocks is the kickback run of the codes that start_blocks started beside the search.
+    blocks is the kickback run of the codes that start_blocks started beside the search. Without it, one
+    kickback run of the search's presets and the codes follows the search, so no two runs overlap. probes
+    are control lines that the kickback decks run first. A frequency in response_at adds the preamplifier's
+    pole from an .ac run at that frequency.
     """
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    print("model: kickback run of the search's presets", flush=True)
-    presets = start_kickback(folder, "presets", patterns(lsb, after0, after1)[:3], lsb, vdd, header, netlist)
-    searched, _ = finish_kickback(folder, vdd, presets)
-    print("model: kickback and clock tree run of the codes", flush=True)
-    kick, delays = finish_kickback(folder, vdd, blocks)
-    for k in SLICES:
-        kick[k].update(search_after0=searched[k]["search_after0"], search_after1=searched[k]["search_after1"])
+    if blocks is None:
+        print("model: kickback and clock tree run of the search's presets and the codes", flush=True)
+        kick, delays = finish_kickback(folder, vdd, start_kickback(folder, "blocks", patterns(lsb, after0, after1),
+                                                                  lsb, vdd, header, netlist, probes))
+        kickback_source = f"kickback run of {run} (blocks.log)"
+    else:
+        print("model: kickback run of the search's presets", flush=True)
+        presets = start_kickback(folder, "presets", patterns(lsb, after0, after1)[:3], lsb, vdd, header, netlist,
+                                 probes)
+        searched, _ = finish_kickback(folder, vdd, presets)
+        print("model: kickback and clock tree run of the codes", flush=True)
+        kick, delays = finish_kickback(folder, vdd, blocks)
+        for k in SLICES:
+            kick[k].update(search_after0=searched[k]["search_after0"], search_after1=searched[k]["search_after1"])
+        kickback_source = f"kickback runs of {run} (blocks.log for the codes, presets.log for the search's presets)"
     print("model: preamplifier noise run", flush=True)
     sigma, gain = preamp_noise(folder, lsb, vdd, header, netlist)
     print(f"model: preamplifier gain {gain:.3f} at {NOISE_START:g} Hz in the noise run", flush=True)
@@ -188,13 +242,22 @@ def parameters(lsb, after0, after1, run, blocks):
                                "cells/blotherm.spice", "slope": GRADIENT_SLOPE, "span_v": LADDER_SPAN,
                      "taps": ladder_taps(lsb)},
         "skew": {"source": f"clock tree of the kickback run of {run} (blocks.log)", "delay_s": delays},
-        "kickback": {"source": f"kickback runs of {run} (blocks.log for the codes, presets.log for the search's presets)",
+        "kickback": {"source": kickback_source,
                      "previous_code_v": [[kick[k][f"code{c}"] for c in range(blotherm.CODES)] for k in SLICES],
                      "search_after0_v": [kick[k]["search_after0"] for k in SLICES],
                      "search_after1_v": [kick[k]["search_after1"] for k in SLICES]},
         "noise": {"source": f".noise of slice {NOISE_SLICE}'s preamplifier at the latch input, latch in reset, "
                             f"{run} (noise.log)", "sigma_v": sigma},
     }
+    if response_at:
+        print(f"model: preamplifier response run at {response_at / 1e6:g} MHz", flush=True)
+        pole, delay, ratio, lag = preamp_response(folder, lsb, vdd, header, netlist, response_at)
+        print(f"model: preamplifier gain ratio {ratio:.4f} and lag {np.degrees(lag):.2f} degrees, "
+              f"pole {pole * 1e12:.1f} ps and delay {delay * 1e12:.1f} ps", flush=True)
+        table["preamp"] = {"source": f".ac of the whole core to slice {RESPONSE_SLICE}'s preamplifier output at "
+                                     f"{response_at:g} Hz, latch in reset, {run} (response.log)",
+                           "pole_s": pole, "delay_s": delay, "frequency_hz": response_at, "gain_ratio": ratio,
+                           "lag_rad": lag}
     path = Path(folder) / "model_parameters.json"
     path.write_text(json.dumps(table, indent=1) + "\n")
     return blotherm.Parameters.read(path)

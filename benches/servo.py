@@ -18,7 +18,7 @@ COMMON_MODE = thresholds.COMMON_MODE
 TRANSITIONS = range(1, 16)
 MIDSCALE = 8
 
-# Transitions of each transient. The three run side by side, so the search takes a third of the time.
+# Transitions of each transient, run one after another
 GROUPS = (range(1, 6), range(6, 11), range(11, 16))
 
 # Bisection in the controller's integer units. 8 steps across +-0.625 LSB end on a 20 unit interval
@@ -156,15 +156,20 @@ def servo_cosim(lsb, transitions=TRANSITIONS):
     ]
 
 
-def circuit(netlist, vdd, lsb, transitions=TRANSITIONS):
-    """The whole core with the encoder's load, and the servo of these transitions with its encoder."""
+def core_includes(netlist):
+    """Includes of the whole core, taking the slice and clock tree from the netlist where they are listed cells."""
     text = Path(netlist).read_text()
     lines = [f'.include "{netlist}"']
     missing = [cell for cell in ("slice", "clock_tree") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
     lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
+    return lines + [f'.include "{ROOT}/cells/blotherm.spice"']
+
+
+def circuit(netlist, vdd, lsb, transitions=TRANSITIONS):
+    """The whole core with the encoder's load, and the servo of these transitions with its encoder."""
     if not controller(transitions).is_file():
         raise SystemExit(f"{controller(transitions)} is missing: build it first (make netlists)")
-    lines.append(f'.include "{ROOT}/cells/blotherm.spice"')
+    lines = core_includes(netlist)
 
     # Move the clock to the sine deck's start, which the encoder strobe assumes
     lines += [line for line in thresholds.sources(vdd, lsb) if not line.startswith(("vclk", "* clock"))]
@@ -175,10 +180,10 @@ def circuit(netlist, vdd, lsb, transitions=TRANSITIONS):
     return lines + servo_cosim(lsb, transitions) + [f"xcore vdd 0 vinp vinn vreft vrefb ibias range clk {rails} blotherm"]
 
 
-def control(name, count=None):
-    """One transient through every cycle, writing D, the level and the strobe."""
+def control(name, count=None, probes=()):
+    """One transient through every cycle, writing D, the level and the strobe, after the probe lines."""
     stop = sampling_edges(count)[-1] + DAC_EDGE + 0.2e-9
-    return [".control", "set num_threads=1", "save v(d0) v(d1) v(d2) v(d3) v(level) v(strobe)",
+    return [".control", "set num_threads=1", *probes, "save v(d0) v(d1) v(d2) v(d3) v(level) v(strobe)",
             f"tran 50p {stop:.4e}", f"wrdata {name}.txt v(d3) v(d2) v(d1) v(d0) v(level) v(strobe)", ".endc", ".end"]
 
 
@@ -220,12 +225,12 @@ def write_steps(path, steps, fullscale):
             stream.write(f"{step.transition},{step.step},{step.level * 1e3:.6f},{step.previous},{step.code}\n")
 
 
-def search(fullscale, name="servo"):
+def search(fullscale, name="servo", probes=()):
     """Transitions 1 to 15 of the whole circuit at one full scale, in differential volts, and the steps that found them.
 
-    Each group of transitions runs in a transient of its own, side by side. Each step records its level in
-    volts and the code of the cycle before it. Runs in the bench's own folder under SIGNOFF_DIR and writes
-    the steps beside its decks.
+    Each group of transitions runs in a transient of its own, one after another. Each step records its level
+    in volts and the code of the cycle before it. Runs in the bench's own folder under SIGNOFF_DIR and writes
+    the steps beside its decks. probes are control lines that each deck runs before its transient.
     """
     header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -233,15 +238,12 @@ def search(fullscale, name="servo"):
     print(f"servo: {len(TRANSITIONS)} transitions at {fullscale} V full scale, {STEPS} steps each, in "
           f"{len(GROUPS)} transients of {', '.join(str(cycle_count(group)) for group in GROUPS)} cycles", flush=True)
 
-    # Start one transient a group, then wait for all of them and time them
+    # Run one transient a group and time them
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = []
     for group in GROUPS:
         deck = (["* servo search of the transitions", f'.include "{header}"'] + circuit(netlist, vdd, lsb, group)
-                + control(f"{name}_{group[0]}", cycle_count(group)))
-        started.append(thresholds.start_ngspice(folder, f"{name}_{group[0]}", "\n".join(deck) + "\n"))
-    for run in started:
-        thresholds.finish_ngspice(*run)
+                + control(f"{name}_{group[0]}", cycle_count(group), probes))
+        thresholds.run_ngspice(folder, f"{name}_{group[0]}", "\n".join(deck) + "\n")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     print(f"servo: the transients took {minutes:.2f} CPU minutes", flush=True)
@@ -259,4 +261,3 @@ def search(fullscale, name="servo"):
         steps += group_steps
     write_steps(Path(folder) / f"{name}_steps.csv", steps, fullscale)
     return found, steps
-

@@ -103,13 +103,13 @@ def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
     return lines, "slice" in missing
 
 
-def search_control(slices, lsb, steps, window=WINDOW):
+def search_control(slices, lsb, steps, window=WINDOW, probes=()):
     """Bisect every slice after each previous decision at once. Each step is one transient of four edges.
 
-    Edges at 0.5 ns preset a 0, 4.5 ns test, 8.5 ns preset a 1 and 12.5 ns test.
+    Edges at 0.5 ns preset a 0, 4.5 ns test, 8.5 ns preset a 1 and 12.5 ns test. The probe lines run first.
     """
     count = len(slices)
-    control = [".control", "set num_threads=1"]
+    control = [".control", "set num_threads=1", *probes]
     for name in ("low0", "high0", "low1", "high1", "mid0", "mid1", "preset_miss"):
         control.append(f"let {name} = vector({count + 1})")
     for i, k in enumerate(slices):
@@ -185,12 +185,12 @@ def read_thresholds(text, slices):
     return [found["after0"][k] for k in slices], [found["after1"][k] for k in slices], [k for k in slices if misses[k]]
 
 
-def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS, window=WINDOW):
+def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS, window=WINDOW, probes=()):
     """Thresholds of the given slices after a 0 and after a 1, in differential volts, and what went wrong.
 
     A slice whose preset edges failed to force their decision, or whose threshold lies outside the window,
     stops the search where strict is set. Otherwise it is reported, and its thresholds are only the ends
-    that the bisection reached.
+    that the bisection reached. probes are control lines that the deck runs before its first step.
     """
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -201,7 +201,7 @@ def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS,
     print(f"searching {len(slices)} thresholds after each previous decision, {steps} steps, "
           f"slice {'schematic' if schematic else 'from the netlist'}", flush=True)
     text = run_ngspice(folder, "search", "\n".join(["* comparator threshold search", f'.include "{header}"']
-                                                    + lines + search_control(slices, lsb, steps, window)) + "\n")
+                                                    + lines + search_control(slices, lsb, steps, window, probes)) + "\n")
     after0, after1, missed = read_thresholds(text, slices)
 
     # Check the presets and the window

@@ -26,6 +26,10 @@ SAMPLE_RATE = 250e6
 LEVEL_DBFS = -0.5
 SEED = 7
 
+# Midpoint rule of the preamplifier's pole, over this many time constants
+POLE_SPAN = 12
+POLE_POINTS = 480
+
 
 class ParameterError(ValueError):
     """Raised when a parameter file is missing, incomplete or garbled."""
@@ -104,7 +108,14 @@ class Parameters:
         if self.noise < 0:
             raise ParameterError("noise.sigma_v must not be negative")
         self.undecided = _number(table.get("latch", {}), "undecided_v", "latch") if "latch" in table else 0.0
-        self.sources = {key: table[key]["source"] for key in ("thresholds", "gradient", "skew", "kickback", "noise")}
+        self.pole, self.delay = 0.0, 0.0
+        if "preamp" in table:
+            preamp = _section(table, "preamp")
+            self.pole, self.delay = _number(preamp, "pole_s", "preamp"), _number(preamp, "delay_s", "preamp")
+            if self.pole < 0 or self.delay < 0:
+                raise ParameterError("preamp.pole_s and preamp.delay_s must not be negative")
+        self.sources = {key: table[key]["source"]
+                        for key in ("thresholds", "gradient", "skew", "kickback", "noise", "preamp") if key in table}
 
     @classmethod
     def read(cls, path):
@@ -205,6 +216,29 @@ def decide(overdrive, undecided=0.0):
     return t, tb
 
 
+# Preamplifier
+
+def through_pole(signal, pole, delay=0.0):
+    """signal(t) through a single pole of time constant pole and a delay, from rest POLE_SPAN poles before."""
+    if pole == 0 and delay == 0:
+        return signal
+    if pole == 0:
+        return lambda t: signal(np.asarray(t, dtype=float) - delay)
+    step = POLE_SPAN * pole / POLE_POINTS
+    delays = (np.arange(POLE_POINTS) + 0.5) * step + delay
+    weights = np.exp(-delays / pole) * step / pole
+    weights /= weights.sum()
+
+    # Filter a few thousand times at once to bound the memory
+    def filtered(t):
+        t = np.asarray(t, dtype=float)
+        flat = t.reshape(-1)
+        out = np.concatenate([signal(flat[start:start + 4096, np.newaxis] - delays) @ weights
+                              for start in range(0, max(flat.size, 1), 4096)])
+        return out[:flat.size].reshape(t.shape)
+    return filtered
+
+
 # Conversion
 
 def convert(parameters, signal, count, sample_rate=SAMPLE_RATE, seed=SEED):
@@ -212,12 +246,13 @@ def convert(parameters, signal, count, sample_rate=SAMPLE_RATE, seed=SEED):
 
     Slice j decides x(t_n + tau + delta_j) > theta_j + kappa_j + e_n, with tau the mean clock delay, delta_j
     each slice's clock delay from that mean, and e_n a fresh Gaussian draw of the input-referred noise.
+    Where the parameters hold the preamplifier's pole and delay, x is the input through them.
     """
     generator = np.random.default_rng(seed)
     tau = parameters.clock_delay.mean()
     delta = parameters.clock_delay - tau
     times = np.arange(count)[:, np.newaxis] / sample_rate + tau + delta
-    inputs = signal(times)
+    inputs = through_pole(signal, parameters.pole, parameters.delay)(times)
     noise = generator.normal(0.0, parameters.noise, size=inputs.shape) if parameters.noise > 0 else np.zeros(inputs.shape)
 
     codes = np.empty(count, dtype=int)

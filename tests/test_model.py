@@ -227,3 +227,71 @@ def test_report_prints_each_source_and_the_sndr(tmp_path, capsys):
         assert f"model: {key} from test" in out
     assert "estimate from .noise" in out
     assert float(out.split("sndr_db = ")[1].split()[0]) == pytest.approx(25.89, abs=0.01)
+
+
+# Preamplifier pole
+
+FREQUENCY = 117.5e6
+
+
+@pytest.mark.parametrize("pole", [100e-12, 400e-12])
+def test_pole_gives_the_single_pole_gain_and_lag(pole):
+    omega = 2 * np.pi * FREQUENCY
+    filtered = blotherm.through_pole(lambda t: np.sin(omega * t), pole)
+    t = np.linspace(30e-9, 40e-9, 501)
+    expected = np.sin(omega * t - math.atan(omega * pole)) / math.sqrt(1 + (omega * pole) ** 2)
+    assert np.abs(filtered(t) - expected).max() < 1e-4
+
+
+def test_pole_delays_a_ramp_by_its_time_constant():
+    pole = 300e-12
+    filtered = blotherm.through_pole(lambda t: 1e9 * t, pole)
+    assert float(filtered(np.float64(50e-9))) == pytest.approx(1e9 * (50e-9 - pole), abs=1e-4)
+
+
+@pytest.mark.parametrize("pole", [0.0, 200e-12])
+def test_delay_shifts_the_filtered_signal(pole):
+    omega = 2 * np.pi * FREQUENCY
+    t = np.linspace(30e-9, 40e-9, 101)
+    late = blotherm.through_pole(lambda t: np.sin(omega * t), pole, 150e-12)(t)
+    assert np.abs(late - blotherm.through_pole(lambda t: np.sin(omega * t), pole)(t - 150e-12)).max() < 1e-9
+    assert np.abs(late - blotherm.through_pole(lambda t: np.sin(omega * t), pole)(t + 150e-12)).max() > 0.1
+
+
+def test_no_pole_leaves_the_signal_alone():
+    signal = blotherm.sine(0.2, FREQUENCY)
+    assert blotherm.through_pole(signal, 0.0) is signal
+
+
+def test_pole_keeps_the_shape_of_its_times():
+    filtered = blotherm.through_pole(lambda t: np.cos(t * 1e9), 200e-12)
+    times = np.linspace(10e-9, 20e-9, 9000).reshape(600, 15)
+    assert filtered(times).shape == (600, 15)
+    assert filtered(times)[599, 14] == pytest.approx(float(filtered(np.float64(times[599, 14]))))
+
+
+def test_pole_moves_codes_of_a_fast_sine():
+    entries = table()
+    entries["skew"]["delay_s"] = [0.0] * 15
+    plain = blotherm.Parameters(entries)
+    entries["preamp"] = {"source": "test", "pole_s": 300e-12, "delay_s": 0.0}
+    slowed = blotherm.Parameters(entries)
+    assert slowed.pole == 300e-12 and slowed.sources["preamp"] == "test"
+    signal = blotherm.sine(7.5 * LSB, FREQUENCY, phase=0.0)
+    codes = blotherm.convert(slowed, signal, 200, seed=1)
+    assert (codes != blotherm.convert(plain, signal, 200, seed=1)).sum() > 20
+
+    # The pole's codes are those of the input 300 ps earlier and 0.97 of the size
+    omega = 2 * np.pi * FREQUENCY
+    late = blotherm.sine(7.5 * LSB / math.sqrt(1 + (omega * 300e-12) ** 2), FREQUENCY, phase=-math.atan(omega * 300e-12))
+    assert (codes != blotherm.convert(plain, late, 200, seed=1)).sum() <= 2
+
+
+@pytest.mark.parametrize("section", [{"source": "test", "pole_s": -1e-12, "delay_s": 0.0},
+                                     {"source": "test", "pole_s": 1e-12, "delay_s": -1e-12},
+                                     {"pole_s": 1e-10, "delay_s": 0.0}, {"source": "test", "delay_s": 0.0}])
+def test_bad_preamp_section_fails(section):
+    entries = table()
+    entries["preamp"] = section
+    with pytest.raises(blotherm.ParameterError):
+        blotherm.Parameters(entries)
