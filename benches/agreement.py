@@ -34,6 +34,13 @@ def previous_codes(steps):
     return [codes[k] for k in servo.TRANSITIONS]
 
 
+def differences(found, parameters, codes):
+    """Each transition of the circuit less the model's after the same previous codes, in LSB."""
+    if len(found) != len(codes):
+        raise measure.MeasureError(f"{len(found)} transitions of the circuit against {len(codes)} of the model")
+    return (np.asarray(found, dtype=float) - blotherm.transitions(parameters, codes)) / parameters.lsb
+
+
 # Mismatch draws of the decks
 
 def subcircuits(*texts):
@@ -212,15 +219,15 @@ def main(argv=None):
         print(f"agreement: slice {k}'s input device has {DRAW_PARAMETER} {value} V in {', '.join(decks)}")
 
     # Compare each transition with the model's after the same previous codes
-    model = blotherm.transitions(parameters, previous_codes(steps))
-    ideal = blotherm.transitions(blotherm.ideal_parameters(fullscale), previous_codes(steps))
-    difference = (np.asarray(found) - model) / lsb
-    for k, circuit_volts, model_volts, gap in zip(servo.TRANSITIONS, found, model, difference):
+    codes = previous_codes(steps)
+    difference = differences(found, parameters, codes)
+    for k, circuit_volts, gap in zip(servo.TRANSITIONS, found, difference):
         print(f"transition_{k}_circuit_mv = {circuit_volts * 1e3:.4f}")
-        print(f"transition_{k}_model_mv = {model_volts * 1e3:.4f}")
+        print(f"transition_{k}_model_mv = {circuit_volts * 1e3 - gap * lsb * 1e3:.4f}")
         print(f"difference_{k}_lsb = {gap:.4f}")
     print(f"max_difference_lsb = {np.abs(difference).max():.4f}")
-    print(f"ideal_max_difference_lsb = {np.abs(np.asarray(found) - ideal).max() / lsb:.4f}")
+    ideal = differences(found, blotherm.ideal_parameters(fullscale), codes)
+    print(f"ideal_max_difference_lsb = {np.abs(ideal).max():.4f}")
 
     if arguments.sine:
         compare_sine(parameters, lsb, vdd, header, netlist, folder)

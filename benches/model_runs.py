@@ -56,14 +56,19 @@ def ladder_taps(lsb):
 def patterns(lsb, after0, after1):
     """Input of each slice at every edge of the kickback run, with the name of the pattern.
 
-    The first two repeat the search's presets, each slice 2 mV beyond its own threshold, so that the kick
-    which the search's thresholds hold can be taken out. Codes 0 to 15 follow, with the shared input at the
-    middle of each code as the whole circuit sees it, and a last edge to read the kick of code 15.
+    The first four repeat the search's steps, each preset 2 mV beyond a slice's own threshold and then the
+    test at the threshold, so that the kick which the search's thresholds hold can be taken out. Each kick is
+    read at the next edge, whose input step also reaches the references, so a preset must be followed by its
+    own 2 mV step as in the search. Codes 0 to 15 follow, with the shared input at the middle of each code as
+    the whole circuit sees it, each held for a second edge at which its kick is read without an input step.
+    An edge at code 0 ahead of them lets the ladder settle from the step out of the search's pattern.
     """
-    rows = [("search_after0", [low - thresholds.PRESET_DISTANCE for low in after0]),
-            ("search_after1", [high + thresholds.PRESET_DISTANCE for high in after1])]
-    rows += [(f"code{c}", [(c - 7.5) * lsb] * len(SLICES)) for c in range(blotherm.CODES)]
-    return rows + [("last", [7.5 * lsb] * len(SLICES))]
+    rows = [("search_after0", [low - thresholds.PRESET_DISTANCE for low in after0]), ("search_test0", list(after0)),
+            ("search_after1", [high + thresholds.PRESET_DISTANCE for high in after1]), ("search_test1", list(after1))]
+    rows.append(("settle", [-7.5 * lsb] * len(SLICES)))
+    for c in range(blotherm.CODES):
+        rows += [(f"code{c}", [(c - 7.5) * lsb] * len(SLICES)), (f"hold{c}", [(c - 7.5) * lsb] * len(SLICES))]
+    return rows
 
 
 def kickback_control(rows, vdd, name, probes=()):
@@ -81,7 +86,7 @@ def kickback_control(rows, vdd, name, probes=()):
     nodes = ["v(clk)"] + [f"v(xcore.ck{k})" for k in SLICES]
     nodes += [f"v(xcore.xslice{k}.{side})" for k in SLICES for side in ("refp", "refn")]
     stop = FIRST_EDGE + (len(rows) - 1) * PERIOD + 0.2e-9
-    return [".control", "set num_threads=1", "save " + " ".join(nodes), f"tran 20p {stop:.4e}",
+    return [".control", "set num_threads=1", *lines, "save " + " ".join(nodes), f"tran 20p {stop:.4e}",
             f"wrdata {name}.txt " + " ".join(nodes), ".endc", ".end"], [node[2:-1].replace("xcore.", "") for node in nodes]
 
 
@@ -221,7 +226,7 @@ def parameters(lsb, after0, after1, run, blocks=None, probes=(), response_at=Non
         kickback_source = f"kickback run of {run} (blocks.log)"
     else:
         print("model: kickback run of the search's presets", flush=True)
-        presets = start_kickback(folder, "presets", patterns(lsb, after0, after1)[:3], lsb, vdd, header, netlist,
+        presets = start_kickback(folder, "presets", patterns(lsb, after0, after1)[:4], lsb, vdd, header, netlist,
                                  probes)
         searched, _ = finish_kickback(folder, vdd, presets)
         print("model: kickback and clock tree run of the codes", flush=True)

@@ -152,3 +152,13 @@ def test_model_sine_codes_start_at_the_deck_edges():
     codes = agreement.model_sine_codes(parameters, signal, count)
     edges = np.arange(count) * 4e-9 + 10.025e-9
     assert np.array_equal(codes, np.clip(np.floor(signal(edges) / lsb) + 8, 0, 15))
+
+
+def test_differences_are_the_circuit_less_the_model_in_lsb():
+    parameters = blotherm.ideal_parameters(0.6)
+    found = [(k - 8) * parameters.lsb for k in range(1, 16)]
+    found[2] += 0.5 * parameters.lsb
+    gap = agreement.differences(found, parameters, [[k - 1] for k in range(1, 16)])
+    assert gap[2] == pytest.approx(0.5) and np.abs(np.delete(gap, 2)).max() < 1e-12
+    with pytest.raises(MeasureError):
+        agreement.differences(found[:14], parameters, [[k - 1] for k in range(1, 16)])
