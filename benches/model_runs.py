@@ -34,6 +34,14 @@ NOISE_START, NOISE_STOP = 1e4, 1e11
 # .ac of the whole core at the middle slice's threshold, latch in reset
 RESPONSE_SLICE = 8
 RESPONSE_LOW = 1e3
+RESPONSE_SLOW = 10e6
+
+# Ramp through the middle slice's threshold at a time bisected about the sampling edge: 8 steps across
+# +-1 ns end on 7.8 ps. Each ramp spans +-0.6 ns about its crossing.
+APERTURE_STEPS = 8
+APERTURE_WINDOW = 1e-9
+APERTURE_RAMP = 0.6e-9
+APERTURE_EDGES = (FIRST_EDGE + CLOCK_MIDPOINT + PERIOD, FIRST_EDGE + CLOCK_MIDPOINT + 3 * PERIOD)
 
 
 def ladder_taps(lsb):
@@ -174,7 +182,7 @@ def response_control(slice_index, frequency):
     """One .ac point at a low frequency and one at frequency, each echoing the output's gain and phase."""
     output = f"v(xcore.xslice{slice_index}.outp) - v(xcore.xslice{slice_index}.outn)"
     control = [".control", "set num_threads=1"]
-    for name, point in (("low", RESPONSE_LOW), ("high", frequency)):
+    for name, point in (("low", RESPONSE_LOW), ("slow", RESPONSE_SLOW), ("high", frequency)):
         control += [f"ac lin 1 {point:.6e} {point:.6e}", f"let response = {output}", "let gain = mag(response)",
                     "let phase = ph(response)", f"echo response_{name}_gain $&gain", f"echo response_{name}_phase $&phase"]
     return control + [".endc", ".end"]
@@ -185,7 +193,8 @@ def preamp_response(folder, lsb, vdd, header, netlist, frequency):
 
     The whole core is driven through 100 ohm a side as in the sine deck, so the input wires and every slice's
     gates load the input as they do there. Returns the single pole that gives the same gain ratio, the
-    delay that gives the rest of the lag, the gain ratio and the lag in radians.
+    delay that gives the rest of the lag, the gain ratio, the lag in radians and the group delay at
+    RESPONSE_SLOW, which a ramp sees.
     """
     lines = ["* preamplifier response of the model", f'.include "{header}"'] + servo.core_includes(netlist)
     lines += thresholds.sources(vdd, lsb) + [
@@ -196,17 +205,73 @@ def preamp_response(folder, lsb, vdd, header, netlist, frequency):
         "xcore vdd 0 vinp vinn vreft vrefb ibias range clk " + " ".join(f"t{k}" for k in SLICES) + " "
         + " ".join(f"tb{k}" for k in SLICES) + " blotherm"]
     text = thresholds.run_ngspice(folder, "response", "\n".join(lines + response_control(RESPONSE_SLICE, frequency)) + "\n")
-    names = [f"response_{point}_{value}" for point in ("low", "high") for value in ("gain", "phase")]
+    names = [f"response_{point}_{value}" for point in ("low", "slow", "high") for value in ("gain", "phase")]
     found = {name: float(value) for name, value in re.findall(r"(?m)^(response_\w+) (\S+)\s*$", text) if name in names}
     if sorted(found) != sorted(names):
         raise SystemExit("the response run printed no gain or phase, see response.log")
     ratio = found["response_high_gain"] / found["response_low_gain"]
     lag = float(np.angle(np.exp(1j * (found["response_low_phase"] - found["response_high_phase"]))))
+    ramp = float(np.angle(np.exp(1j * (found["response_low_phase"] - found["response_slow_phase"])))) / (2 * np.pi * RESPONSE_SLOW)
     if not found["response_low_gain"] > 0 or not 0 < ratio <= 1 or not 0 <= lag < np.pi / 2:
         raise SystemExit(f"the response run gave gain {found['response_low_gain']}, ratio {ratio} and lag {lag} rad")
     omega = 2 * np.pi * frequency
     pole = np.sqrt(1 / ratio ** 2 - 1) / omega
-    return pole, (lag - np.arctan(omega * pole)) / omega, ratio, lag
+    return pole, (lag - np.arctan(omega * pole)) / omega, ratio, lag, ramp
+
+
+def aperture_control(rising, falling, slope, slice_index, steps=APERTURE_STEPS):
+    """Bisect the time at which a rising ramp through rising, and a falling one through falling, cross at the edge.
+
+    Edges at 0.5 ns preset a 0, 4.5 ns take the rising ramp, 8.5 ns preset a 1 and 12.5 ns take the falling
+    ramp. A ramp that crosses before the slice's effective sampling instant gives the decision of its end.
+    """
+    span = slope * APERTURE_RAMP
+    control = [".control", "set num_threads=1", f"let low = {-APERTURE_WINDOW}", f"let high = {APERTURE_WINDOW}",
+               f"let lowf = {-APERTURE_WINDOW}", f"let highf = {APERTURE_WINDOW}", "let shape = vector(10)",
+               f"repeat {steps}", "  let mid = (low + high) / 2", "  let midf = (lowf + highf) / 2"]
+    points = [("0", rising - span), (f"{APERTURE_EDGES[0] - APERTURE_RAMP} + mid", rising - span),
+              (f"{APERTURE_EDGES[0] + APERTURE_RAMP} + mid", rising + span),
+              (f"{APERTURE_EDGES[1] - APERTURE_RAMP} + midf", falling + span),
+              (f"{APERTURE_EDGES[1] + APERTURE_RAMP} + midf", falling - span)]
+    for source, sign in (("vinp", 1), ("vinn", -1)):
+        for j, (time, level) in enumerate(points):
+            control += [f"  let shape[{2 * j}] = {time}", f"  let shape[{2 * j + 1}] = {thresholds.COMMON_MODE + sign * level / 2:.7f}"]
+        control.append(f"  alter @{source}[pwl] = shape")
+    control += ["  tran 20p 14.5n", f"  let rails = v(t{slice_index}) - v(tb{slice_index})",
+                f"  meas tran rose find rails at={APERTURE_EDGES[0] + 1.85e-9:.4e}",
+                f"  meas tran fell find rails at={APERTURE_EDGES[1] + 1.85e-9:.4e}",
+                "  if rose > 0", "    let low = mid", "  else", "    let high = mid", "  end",
+                "  if fell < 0", "    let lowf = midf", "  else", "    let highf = midf", "  end",
+                "  destroy all", "end",
+                "let found = (low + high) / 2", "echo aperture_rising $&found",
+                "let found = (lowf + highf) / 2", "echo aperture_falling $&found", ".endc", ".end"]
+    return control
+
+
+def latch_aperture(folder, lsb, vdd, header, netlist, rising, falling, slope):
+    """Effective sampling instant of the middle slice for ramps of the given slope, from the sampling edge at CLK.
+
+    The whole core sees the ramp through 100 ohm a side as in the sine deck. Returns the rising and falling
+    ramp's instants, each refused where it reached the end of its window.
+    """
+    lines = ["* latch aperture run of the model", f'.include "{header}"'] + servo.core_includes(netlist)
+    lines += thresholds.sources(vdd, lsb) + [
+        "* differential input through 100 ohm each side",
+        f"vinp inp_source 0 pwl(0 {thresholds.COMMON_MODE} 1n {thresholds.COMMON_MODE})", "rinp inp_source vinp 100",
+        f"vinn inn_source 0 pwl(0 {thresholds.COMMON_MODE} 1n {thresholds.COMMON_MODE})", "rinn inn_source vinn 100",
+        (ROOT / "benches" / "encoder_load.spice").read_text(),
+        "xcore vdd 0 vinp vinn vreft vrefb ibias range clk " + " ".join(f"t{k}" for k in SLICES) + " "
+        + " ".join(f"tb{k}" for k in SLICES) + " blotherm"]
+    text = thresholds.run_ngspice(folder, "aperture", "\n".join(lines + aperture_control(rising, falling, slope,
+                                                                                        RESPONSE_SLICE)) + "\n")
+    found = dict(re.findall(r"(?m)^aperture_(rising|falling) (\S+)\s*$", text))
+    if sorted(found) != ["falling", "rising"]:
+        raise SystemExit("the aperture run printed no sampling instant, see aperture.log")
+    instants = [float(found[name]) for name in ("rising", "falling")]
+    resolution = 2 * APERTURE_WINDOW / 2 ** APERTURE_STEPS
+    if any(APERTURE_WINDOW - abs(value) < resolution for value in instants):
+        raise SystemExit(f"the aperture run reached the end of its window: {instants} s")
+    return instants
 
 
 def parameters(lsb, after0, after1, run, blocks=None, probes=(), response_at=None):
@@ -215,7 +280,8 @@ def parameters(lsb, after0, after1, run, blocks=None, probes=(), response_at=Non
     blocks is the kickback run of the codes that start_blocks started beside the search. Without it, one
     kickback run of the search's presets and the codes follows the search, so no two runs overlap. probes
     are control lines that the kickback decks run first. A frequency in response_at adds the preamplifier's
-    pole from an .ac run at that frequency.
+    pole from an .ac run at that frequency, and the latch's aperture from ramps of the slope of a sine of
+    that frequency at the specification's level.
     """
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -256,13 +322,30 @@ def parameters(lsb, after0, after1, run, blocks=None, probes=(), response_at=Non
     }
     if response_at:
         print(f"model: preamplifier response run at {response_at / 1e6:g} MHz", flush=True)
-        pole, delay, ratio, lag = preamp_response(folder, lsb, vdd, header, netlist, response_at)
+        pole, delay, ratio, lag, ramp = preamp_response(folder, lsb, vdd, header, netlist, response_at)
         print(f"model: preamplifier gain ratio {ratio:.4f} and lag {np.degrees(lag):.2f} degrees, "
-              f"pole {pole * 1e12:.1f} ps and delay {delay * 1e12:.1f} ps", flush=True)
+              f"pole {pole * 1e12:.1f} ps and delay {delay * 1e12:.1f} ps, ramp delay {ramp * 1e12:.1f} ps", flush=True)
         table["preamp"] = {"source": f".ac of the whole core to slice {RESPONSE_SLICE}'s preamplifier output at "
                                      f"{response_at:g} Hz, latch in reset, {run} (response.log)",
                            "pole_s": pole, "delay_s": delay, "frequency_hz": response_at, "gain_ratio": ratio,
-                           "lag_rad": lag}
+                           "lag_rad": lag, "ramp_delay_s": ramp}
+
+        # The ramp's sampling instant holds the clock tree, the input and preamplifier's delay of a ramp
+        # (their group delay at a low frequency, which the pole and delay fitted at the sine's frequency do not
+        # give) and the latch's own
+        slope = 2 * np.pi * response_at * blotherm.amplitude_of(16 * lsb, blotherm.LEVEL_DBFS)
+        print(f"model: latch aperture run, ramps of {slope * 1e-9:.3f} V/ns through slice {RESPONSE_SLICE}'s "
+              "thresholds", flush=True)
+        index = SLICES.index(RESPONSE_SLICE)
+        instants = latch_aperture(folder, lsb, vdd, header, netlist, after0[index], after1[index], slope)
+        aperture = float(np.mean(instants)) - delays[index] + ramp
+        print(f"model: slice {RESPONSE_SLICE} samples a ramp {instants[0] * 1e12:.1f} ps (rising) and "
+              f"{instants[1] * 1e12:.1f} ps (falling) after the edge at CLK, an aperture of {aperture * 1e12:.1f} ps "
+              "after its clock", flush=True)
+        table["aperture"] = {"source": f"ramp bisection of the whole core at slice {RESPONSE_SLICE}, less its clock "
+                                       f"delay and the input and preamplifier's ramp delay from the .ac run, {run} "
+                                       "(aperture.log)",
+                             "delay_s": aperture, "ramp_instants_s": instants, "slope_v_per_s": slope}
     path = Path(folder) / "model_parameters.json"
     path.write_text(json.dumps(table, indent=1) + "\n")
     return blotherm.Parameters.read(path)

@@ -114,8 +114,10 @@ class Parameters:
             self.pole, self.delay = _number(preamp, "pole_s", "preamp"), _number(preamp, "delay_s", "preamp")
             if self.pole < 0 or self.delay < 0:
                 raise ParameterError("preamp.pole_s and preamp.delay_s must not be negative")
+        self.aperture = _number(_section(table, "aperture"), "delay_s", "aperture") if "aperture" in table else 0.0
         self.sources = {key: table[key]["source"]
-                        for key in ("thresholds", "gradient", "skew", "kickback", "noise", "preamp") if key in table}
+                        for key in ("thresholds", "gradient", "skew", "kickback", "noise", "preamp", "aperture")
+                        if key in table}
 
     @classmethod
     def read(cls, path):
@@ -246,12 +248,13 @@ def convert(parameters, signal, count, sample_rate=SAMPLE_RATE, seed=SEED):
 
     Slice j decides x(t_n + tau + delta_j) > theta_j + kappa_j + e_n, with tau the mean clock delay, delta_j
     each slice's clock delay from that mean, and e_n a fresh Gaussian draw of the input-referred noise.
-    Where the parameters hold the preamplifier's pole and delay, x is the input through them.
+    Where the parameters hold the preamplifier's pole and delay, x is the input through them, and each
+    slice samples later by the latch's aperture.
     """
     generator = np.random.default_rng(seed)
     tau = parameters.clock_delay.mean()
     delta = parameters.clock_delay - tau
-    times = np.arange(count)[:, np.newaxis] / sample_rate + tau + delta
+    times = np.arange(count)[:, np.newaxis] / sample_rate + tau + delta + parameters.aperture
     inputs = through_pole(signal, parameters.pole, parameters.delay)(times)
     noise = generator.normal(0.0, parameters.noise, size=inputs.shape) if parameters.noise > 0 else np.zeros(inputs.shape)
 

@@ -295,3 +295,19 @@ def test_bad_preamp_section_fails(section):
     entries["preamp"] = section
     with pytest.raises(blotherm.ParameterError):
         blotherm.Parameters(entries)
+
+
+def test_aperture_samples_later():
+    entries = table()
+    entries["skew"]["delay_s"] = [0.0] * 15
+    entries["aperture"] = {"source": "test", "delay_s": 100e-12}
+    late = blotherm.Parameters(entries)
+    assert late.aperture == 100e-12 and late.sources["aperture"] == "test"
+    ramp = lambda t: (t * 1e9 - 50) * LSB
+    codes = blotherm.convert(late, ramp, 40, sample_rate=1e9)
+    entries.pop("aperture")
+    entries["skew"]["delay_s"] = [100e-12] * 15
+    assert np.array_equal(codes, blotherm.convert(blotherm.Parameters(entries), ramp, 40, sample_rate=1e9))
+    entries["aperture"] = {"source": "test"}
+    with pytest.raises(blotherm.ParameterError):
+        blotherm.Parameters(entries)

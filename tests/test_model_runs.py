@@ -33,3 +33,20 @@ def test_presets_step_2_mv_to_their_test_and_codes_are_held_for_their_read():
         assert names[names.index(f"code{c}") + 1] == f"hold{c}"
         assert rows[f"code{c}"] == rows[f"hold{c}"] == [(c - 7.5) * LSB] * 15
     assert rows["settle"] == rows["code0"]
+
+
+def test_aperture_ramps_cross_each_threshold_at_the_bisected_time():
+    control = model_runs.aperture_control(1e-3, 2e-3, 0.2e9, 8)
+    shape = [line.split(" = ")[1] for line in control if line.startswith("  let shape[")][:10]
+    assert float(shape[1]) == pytest.approx(1.2 + (1e-3 - 0.2e9 * model_runs.APERTURE_RAMP) / 2)
+    assert float(shape[5]) == pytest.approx(1.2 + (1e-3 + 0.2e9 * model_runs.APERTURE_RAMP) / 2)
+    assert float(shape[9]) == pytest.approx(1.2 + (2e-3 - 0.2e9 * model_runs.APERTURE_RAMP) / 2)
+
+    # Ramps centre on the second and fourth edges
+    rising = [float(shape[i].split(" + ")[0]) for i in (2, 4)]
+    assert sum(rising) / 2 == pytest.approx(model_runs.APERTURE_EDGES[0])
+    assert shape[2].endswith("+ mid") and shape[6].endswith("+ midf")
+
+    # A rising ramp that ends high crossed early, so the instant lies later
+    text = "\n".join(control)
+    assert "if rose > 0\n    let low = mid" in text and "if fell < 0\n    let lowf = midf" in text
