@@ -1,5 +1,6 @@
 """Agreement bench."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -162,3 +163,18 @@ def test_differences_are_the_circuit_less_the_model_in_lsb():
     assert gap[2] == pytest.approx(0.5) and np.abs(np.delete(gap, 2)).max() < 1e-12
     with pytest.raises(MeasureError):
         agreement.differences(found[:14], parameters, [[k - 1] for k in range(1, 16)])
+
+
+# Mismatch agreement of a recorded sample
+
+CASE = ROOT / "tests" / "cases" / "agreement_mismatch_sample2.json"
+
+
+def test_ideal_model_fails_the_mismatch_agreement_that_the_fitted_model_meets():
+    case = json.loads(CASE.read_text())
+    found = np.array(case["circuit_transition_mv"]) * 1e-3
+    ideal = agreement.differences(found, blotherm.ideal_parameters(case["fullscale"]), case["previous_codes"])
+    fitted = agreement.differences(found, blotherm.Parameters(case["model"]), case["previous_codes"])
+    print(f"{case['run']}: ideal model {np.abs(ideal).max():.4f} LSB, fitted model {np.abs(fitted).max():.4f} LSB")
+    assert np.abs(ideal).max() > 0.15
+    assert np.abs(fitted).max() <= 0.15
