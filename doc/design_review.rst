@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who saw only the specification and
 the plan. Their findings DR1 to DR8 were worked into the plan. A second reading of the plan against the
 specification gave the cases R1 and R2. A design review of the first whole circuit (sign-off run of commit
-793fafb) gave R3 to R8. The results of DR1 to R2 come from the schematic at the first cut. Those of R3 to R8
-name their runs, and say whether each figure comes from the schematic or from the extracted slice.
+793fafb) gave R3 to R8, and a review of the drawn slice (commit d93f59a) gave R9 to R11. The results of DR1
+to R2 come from the schematic at the first cut. Those of R3 to R11 name their runs, and say whether each
+figure comes from the schematic or from the extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +185,74 @@ name their runs, and say whether each figure comes from the schematic or from th
        commit 1d32a4b), against 3.60 mV on the schematic, so the extracted fingers with their own mismatch
        draws agree with the schematic's single devices.
        The offset rows of both configurations run at slice 1.
+   * - R9
+     - The agreement row compares the model with the whole circuit at tt without mismatch, where both sit
+       on the ideal thresholds, so a model of ideal thresholds alone would pass it (0.046 LSB).
+     - medium
+     - The agreement bench runs at two mismatch samples as well, as the row ``model_agreement_mismatch``
+       (0.6 V range, 0.15 LSB). Its servo, search and kickback decks draw the same per-device mismatch,
+       because no device comes before the core in any of them and the split core keeps every slice in
+       order, and the bench reads back the drawn ``delvto`` of one input device of slices 1, 8 and 15 from
+       every deck and stops if they differ. The review bench ``agreement_sine`` runs the sine deck's own
+       stimulus through the whole circuit and through the model and counts the codes that differ. For that
+       comparison the model gained the preamplifier's pole and delay (an .ac of the whole core at
+       117.5 MHz) and the latch's aperture (a ramp bisection of the whole core), as optional parameters.
+     - ``signoff sim ... agreement --corner tt --at fullscale=0.6 --samples 2`` (extracted slice, branch
+       work merged in commit 7a11c68): 0.0146 and 0.0207 LSB, against 0.1392 and 0.1733 LSB for the ideal
+       model, and 0.0189 LSB nominal. ``tests/test_agreement.py`` holds sample 2's transitions and shows that
+       the ideal model fails the row while the fitted model meets it. On the sine's 100 samples at tt
+       (0.6 V range), 89 codes differ with the model as it was, 31 with the preamplifier's response and 19
+       with the aperture as well, each by one code. 18 of the 19 are the model sampling late, which fits the
+       step-dependent threshold of R10, which the model lacks. The response lowers the model's nominal SNDR
+       from 25.93 to 24.16 dB, mostly because its gain of 0.932 at 117.5 MHz moves the sine to about
+       -1.1 dBFS, where an ideal 4-bit quantizer gives 24.05 to 24.47 dB. The linearity bench's model does
+       not include the response yet, and that stands in ``signoff/pending``.
+   * - R10
+     - Slice 8's threshold moves with the size of the previous input step, not only with the previous
+       decision: +1.059 mV after a 0 and -0.305 mV after a 1 with the previous sample half an LSB away
+       (whole circuit, ss_cold, 0.6 V range), against 0.16 to 0.18 mV in the hysteresis row, whose presets
+       sit 2 mV away.
+     - medium-low
+     - The hysteresis row now takes the ``memory`` bench: slice 8 on the shared input, searched after a
+       previous sample 2 mV, 0.5, 2 and 7 LSB below and above its threshold (clipped at full scale), and
+       the worst shift at every corner. No fix has landed, and the row stands in ``signoff/pending``. A
+       large step drives the preamplifier hard into one load (OUTP falls to 0.54 V, about 1 V differential),
+       and its outputs recover with a time constant of about 0.6 ns extracted. The same step reaches the
+       reference gates through the tails and the gate-to-drain capacitance, and they recover through the
+       range mux into 0.81 pF with about 1 ns. With 2 ns from the step to the edge, the threshold keeps
+       about 3% of the step. The other 14 slices add about 28% through the shared 100 ohm input.
+     - ``memory`` on the extracted slice (commit e22c516): 0.383 LSB at ss_cold (14.4 mV at 7 LSB, 5.0 mV
+       at 2 LSB, 1.33 mV at 0.5 LSB, 0.21 mV at 2 mV), 0.268 LSB at tt and 0.142 LSB at ff_hot, against
+       0.05 LSB. It reproduces the review's case (+1.077 and -0.256 mV). Slice 4 shifts less at every
+       corner, and the 1.2 V range less in LSB (0.227 LSB at ss_cold). The split core, where every slice
+       has its own input, misses 25 to 40% of the shift, so it is kept as a review run
+       (``memory_split``). Trials on slice 8 at ss_cold, shift at 7 LSB: ideal references leave 6.88 of
+       11.28 mV extracted, so most of it is the preamplifier's own recovery. Range-mux gates 2 and 3 times
+       wide give 2.71 and 2.27 mV on the schematic (4.61 mV before) and 8.42 mV extracted. Neutralising
+       capacitors of 4 and 8 fF from each output to the opposite reference gate give 3.74 and 3.30 mV
+       (schematic). Mux gates 3 times wide with the loads at 0.6 of their length give 0.045 LSB at ss_cold
+       on the shared input (extracted devices scaled in the netlist, not redrawn), but the latch time
+       constant rises to 44.6 ps against its 40 ps row (41.9 ps with loads at 0.7), and the gain at tt
+       falls to about 2.4. These are the three recorded attempts.
+   * - R11
+     - In the extracted slice VINN couples 4.56 fF to NBIAS and 0.34 fF to VDD, and VINP 0.08 and
+       3.64 fF, so the input swing moves the shared tail bias from one side and supply bounce enters one
+       input only. Every bench drives VDD from an ideal source.
+     - low
+     - VINP and VINN each run between VSS lines 0.2 um away for the whole slice, and NBIAS moves right of
+       the reference lines. The slice keeps its size, abutment and input row. The core carries 100 pF of
+       ``nfet_01v8`` gates (32 of 100 by 4 um) from VDD to VSS, sized for the 3.4 pC that the slices draw
+       each cycle, about 34 mV, with the package resonance near 356 MHz, clear of 250 and 500 MHz. It is
+       not drawn yet, and would take about 16000 um2.
+     - ``layout/coupling.py`` on the extracted slice, per slice: VINP and VINN couple 0.095 and 0.091 fF to
+       NBIAS, 0.323 and 0.317 fF to VDD and 0.070 and 0.074 fF to CLK, and the worst imbalance is 0.151 fF
+       to VSS, against 4.48 fF to NBIAS on commit d93f59a. Each input carries about 10 fF more to VSS, about
+       158 fF over the column. ``signoff run signoff/slice.toml`` ends in SIGNOFF PASS with an offset
+       sigma of 3.41 mV (3.41 mV on the old layout in the same bench). The ``sine_supply`` row (VDD and VSS
+       each through 1 nH and 0.5 ohm, ss_cold, 1.2 V range, extracted slice) gives 1 LSB with 24 samples
+       off, the same codes as with an ideal supply, and the core's supply stays within 1.600 to 1.633 V.
+       Without the decoupling the row gives 1 LSB with 30 samples off, and the supply rings near 1.5 GHz
+       from 1.534 to 1.755 V. The rails still move together by up to 106 mV against the bench's ground.
 
 Crossings of the specification's ranges
 ---------------------------------------
