@@ -177,6 +177,18 @@ def response_control(slice_index, frequency):
     return control + [".endc", ".end"]
 
 
+def whole_core(title, header, netlist, vdd, lsb, positive, negative):
+    """A deck's head: the whole core with the encoder's load, its sources, and each input side's source through 100 ohm."""
+    lines = [title, f'.include "{header}"'] + servo.core_includes(netlist)
+    return lines + thresholds.sources(vdd, lsb) + [
+        "* differential input through 100 ohm each side",
+        f"vinp inp_source 0 {positive}", "rinp inp_source vinp 100",
+        f"vinn inn_source 0 {negative}", "rinn inn_source vinn 100",
+        (ROOT / "benches" / "encoder_load.spice").read_text(),
+        "xcore vdd 0 vinp vinn vreft vrefb ibias range clk " + " ".join(f"t{k}" for k in SLICES) + " "
+        + " ".join(f"tb{k}" for k in SLICES) + " blotherm"]
+
+
 def preamp_response(folder, lsb, vdd, header, netlist, frequency):
     """Gain ratio and phase lag from the input pins to the middle slice's preamplifier output at frequency.
 
@@ -185,14 +197,8 @@ def preamp_response(folder, lsb, vdd, header, netlist, frequency):
     delay that gives the rest of the lag, the gain ratio, the lag in radians and the group delay at
     RESPONSE_SLOW, which a ramp sees.
     """
-    lines = ["* preamplifier response of the model", f'.include "{header}"'] + servo.core_includes(netlist)
-    lines += thresholds.sources(vdd, lsb) + [
-        "* differential input through 100 ohm each side",
-        f"vinp inp_source 0 dc {thresholds.COMMON_MODE} ac 0.5", "rinp inp_source vinp 100",
-        f"vinn inn_source 0 dc {thresholds.COMMON_MODE} ac 0.5 180", "rinn inn_source vinn 100",
-        (ROOT / "benches" / "encoder_load.spice").read_text(),
-        "xcore vdd 0 vinp vinn vreft vrefb ibias range clk " + " ".join(f"t{k}" for k in SLICES) + " "
-        + " ".join(f"tb{k}" for k in SLICES) + " blotherm"]
+    lines = whole_core("* preamplifier response of the model", header, netlist, vdd, lsb,
+                       f"dc {thresholds.COMMON_MODE} ac 0.5", f"dc {thresholds.COMMON_MODE} ac 0.5 180")
     text = thresholds.run_ngspice(folder, "response", "\n".join(lines + response_control(RESPONSE_SLICE, frequency)) + "\n")
     names = [f"response_{point}_{value}" for point in ("low", "slow", "high") for value in ("gain", "phase")]
     found = {name: float(value) for name, value in re.findall(r"(?m)^(response_\w+) (\S+)\s*$", text) if name in names}
@@ -243,14 +249,8 @@ def latch_aperture(folder, lsb, vdd, header, netlist, rising, falling, slope):
     The whole core sees the ramp through 100 ohm a side as in the sine deck. Returns the rising and falling
     ramp's instants, each refused where it reached the end of its window.
     """
-    lines = ["* latch aperture run of the model", f'.include "{header}"'] + servo.core_includes(netlist)
-    lines += thresholds.sources(vdd, lsb) + [
-        "* differential input through 100 ohm each side",
-        f"vinp inp_source 0 pwl(0 {thresholds.COMMON_MODE} 1n {thresholds.COMMON_MODE})", "rinp inp_source vinp 100",
-        f"vinn inn_source 0 pwl(0 {thresholds.COMMON_MODE} 1n {thresholds.COMMON_MODE})", "rinn inn_source vinn 100",
-        (ROOT / "benches" / "encoder_load.spice").read_text(),
-        "xcore vdd 0 vinp vinn vreft vrefb ibias range clk " + " ".join(f"t{k}" for k in SLICES) + " "
-        + " ".join(f"tb{k}" for k in SLICES) + " blotherm"]
+    held = f"pwl(0 {thresholds.COMMON_MODE} 1n {thresholds.COMMON_MODE})"
+    lines = whole_core("* latch aperture run of the model", header, netlist, vdd, lsb, held, held)
     text = thresholds.run_ngspice(folder, "aperture", "\n".join(lines + aperture_control(rising, falling, slope,
                                                                                         RESPONSE_SLICE)) + "\n")
     found = dict(re.findall(r"(?m)^aperture_(rising|falling) (\S+)\s*$", text))
