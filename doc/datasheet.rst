@@ -105,17 +105,15 @@ with a fixed seed.
 Performance
 -----------
 
-Every figure below comes from one ``signoff run signoff/blotherm.toml`` of commit bbaccd6 on 6 cores, which
-ended in SIGNOFF PASS with its three planted faults caught, except the drawn slice's own offset row, which
-comes from ``signoff run signoff/slice.toml`` of commit 6911561. Later commits repaired the search's count of
-failed presets and moved the model's kickback run beside the search. The logs of that run hold no failed
-preset, and a linearity run at tt, nominal and two mismatch samples, printed the same figures afterwards.
-Every bench that holds comparator slices simulates the slice extracted from ``layout/slice.tcl`` in the
-same run (capacitance only). The clock tree, the wires between slices and the encoder are simulated from
-their netlists. The encoder runs through d_cosim with Verilator and is timed by OpenSTA on its routed
-netlist, except in the power and metastability benches, which simulate its kit cells. A column headed
-"least to greatest" spans the three corners and both ranges, or the mismatch samples where a row has
-them.
+Every figure below comes from the clean-clone ``.ci/run`` of commit 1243e64: its ``signoff run
+signoff/blotherm.toml`` ended in SIGNOFF OPEN with the hysteresis row as its only miss and its three planted
+faults caught, and its ``signoff run signoff/slice.toml``, which gives the drawn slice's own offset row,
+ended in SIGNOFF PASS. Every bench that holds comparator slices simulates the slice extracted from
+``layout/slice.tcl`` in the same run (capacitance only). The clock tree, the wires between slices, the supply
+decoupling and the encoder are simulated from their netlists. The encoder runs through d_cosim with
+Verilator and is timed by OpenSTA on its routed netlist, except in the power and metastability benches,
+which simulate its kit cells. A column headed "least to greatest" spans the three corners and both ranges,
+or the mismatch samples where a row has them.
 
 .. list-table::
    :header-rows: 1
@@ -133,75 +131,95 @@ them.
      - extracted slice
    * - Latch regeneration time constant (project row)
      - at most 40 ps
-     - 22.4 ps
-     - 22.1 ps (ff_hot) to 38.1 ps (ss_cold)
+     - 22.8 ps
+     - 21.8 ps (tt, 0.6 V) to 34.7 ps (ss_cold)
      - extracted slice
    * - Code error, -0.5 dBFS 117.5 MHz sine, 100 samples
      - at most 1 LSB
      - 1 LSB
      - 1 LSB at every corner and range
      - extracted slice
+   * - Code error on the sine with VDD and VSS each through 1 nH and 0.5 ohm (project row)
+     - at most 1 LSB
+     - not run
+     - 1 LSB at ss_cold, 1.2 V range
+     - extracted slice
    * - Code error, slow full-scale ramp
      - at most 1 LSB
      - 0 LSB
      - 0 LSB at every corner and range
      - extracted slice
+   * - Rails not at the input's decision, 9 LSB square input, 12 edges (project row)
+     - none
+     - 0
+     - 0 at every corner and range
+     - extracted slice
    * - DNL, 0.6 V range, 16 mismatch samples
      - at most 0.5 LSB
-     - 0.328 LSB (worst sample)
-     - 0.147 to 0.328 LSB over samples, 0.006 LSB nominal at each corner
+     - 0.378 LSB (worst sample)
+     - 0.149 to 0.378 LSB over samples
      - extracted slice
    * - INL, 0.6 V range, 16 mismatch samples
      - at most 0.5 LSB
-     - 0.307 LSB (worst sample)
-     - 0.143 to 0.307 LSB over samples, 0.002 to 0.003 LSB nominal
+     - 0.353 LSB (worst sample)
+     - 0.139 to 0.353 LSB over samples
      - extracted slice
    * - DNL stretch goal
      - at most 0.25 LSB
-     - 0.328 LSB, missed
-     - 9 of 16 samples above 0.25 LSB
+     - 0.378 LSB, missed
+     - 5 of 16 samples above 0.25 LSB
      - extracted slice
    * - Offset sigma, slice 1, 30 mismatch samples
      - at most 4.4 mV
-     - 3.46 mV
+     - 3.41 mV
      - tt only
      - extracted slice
    * - Offset sigma of the drawn slice alone, 30 mismatch samples
      - at most 4.4 mV
-     - 3.45 mV
+     - 3.41 mV
      - tt only
      - extracted slice
    * - Reference and ladder taps from rest before the next edge
      - at most 0.1 LSB
-     - 0.064 LSB
-     - 0.029 LSB (ff_hot, 1.2 V) to 0.083 LSB (ss_cold, 0.6 V)
+     - 0.052 LSB
+     - 0.023 LSB (ff_hot, 1.2 V) to 0.080 LSB (ss_cold, 0.6 V)
      - extracted slice
-   * - Threshold shift with the previous decision (project row)
+   * - Threshold shift with the previous sample 2 mV, 0.5, 2 and 7 LSB away (project row)
      - at most 0.05 LSB
-     - 0.0029 LSB
-     - 0.0029 to 0.0059 LSB (ss_cold)
+     - 0.265 LSB, missed
+     - 0.139 LSB (ff_hot) to 0.377 LSB (ss_cold), missed
      - extracted slice
    * - SNDR, 0.6 V range, -0.5 dBFS, 2039 cycles in 4096 samples
      - at least 24 dB
-     - 25.10 dB (worst sample)
-     - 25.10 to 25.80 dB over samples, 25.92 to 25.93 dB nominal
+     - 25.16 dB (worst sample)
+     - 25.16 to 25.84 dB over samples
+     - model
+   * - SNDR without mismatch (project row)
+     - at least 24 dB
+     - 25.93 dB
+     - tt only
      - model
    * - SNDR stretch goal
      - at least 25 dB
-     - 25.10 dB, met
+     - 25.16 dB, met
      - as above
      - model
    * - Model against the whole circuit's transitions
      - at most 0.15 LSB
-     - 0.0059 LSB (1.2 V), 0.0039 LSB (0.6 V)
+     - 0.0095 LSB (1.2 V), 0.018 LSB (0.6 V)
      - tt only
+     - model and extracted slice
+   * - Model against the whole circuit's transitions, 2 mismatch samples (project row)
+     - at most 0.15 LSB
+     - 0.015 and 0.020 LSB
+     - tt only, 0.6 V range
      - model and extracted slice
    * - Power, 250 MS/s, 1.2 V range, ladder current included
      - at most 8 mW
-     - 5.01 mW
+     - 5.00 mW
      - tt only
      - extracted slice
-   * - Codes more than 1 LSB off, 1 mV to 1 uV from a threshold (project row)
+   * - Codes more than 1 LSB off, 1 mV to 1 uV from a threshold, slices 4, 8 and 12 (project rows)
      - none
      - not run
      - 0 at ss_cold
@@ -238,8 +256,8 @@ them.
      - routed encoder
 
 The sine row allows 1 LSB, and every corner uses it. The miss is a sample within a fraction of an LSB of a
-threshold, where the slice's aperture and the preamplifier's pole decide it the other way (14 to 39 of the
-100 samples differ from the ideal code by exactly 1 LSB).
+threshold, where the slice's aperture, the preamplifier's pole and the threshold's memory of the previous
+sample decide it the other way (13 to 39 of the 100 samples differ from the ideal code by exactly 1 LSB).
 
 Latency
 -------
@@ -259,9 +277,9 @@ Metastability
 -------------
 
 At ss_cold the encoder needs 1.025 ns, so the rails must settle 0.975 ns after the sampling edge for D to
-be final at 2.0 ns. The slowest slice reaches its rails in 0.750 ns at 1 mV with tau of 38.1 ps, so an
-input within about 3 uV of a threshold leaves the slice undecided when the encoder must start. For an
-input spread evenly over the 0.6 V range, that happens in about 1.5 of every 10000 samples (half that on
+be final at 2.0 ns. The slowest slice reaches its rails in 0.755 ns at 1 mV with tau of 34.7 ps, so an
+input within about 2 uV of a threshold leaves the slice undecided when the encoder must start. For an
+input spread evenly over the 0.6 V range, that happens in about 0.9 of every 10000 samples (half that on
 the 1.2 V range). The encoder then reads the slice as either decision, so the code is k - 1 or k, which is
 a choice the quantizer makes anyway at that input. The metastability row checks this at ss_cold with
 slices 4, 8 and 12 at 1 mV, 100 uV, 10 uV and 1 uV either side of their own thresholds, after either
@@ -273,9 +291,21 @@ Static linearity
 .. image:: linearity.png
 
 DNL and INL of the 16 mismatch samples at tt on the 0.6 V range come from the per-slice threshold search,
-after a 0 and after a 1. The worst sample gives 0.328 LSB of DNL, inside the 0.5 LSB limit but above the
-0.25 LSB stretch goal. The threshold moves by at most 0.0059 LSB with the slice's previous decision, at
-the search's resolution of 0.0029 LSB.
+after a 0 and after a 1, each preset 2 mV beyond the threshold. The worst sample gives 0.378 LSB of DNL,
+inside the 0.5 LSB limit but above the 0.25 LSB stretch goal.
+
+Threshold memory
+----------------
+
+A slice's threshold depends on where the previous sample lay, and not only on the previous decision. The
+``memory`` bench searches slice 8 on the shared input after a previous sample 2 mV, 0.5, 2 and 7 LSB below
+and above its threshold. At ss_cold on the 0.6 V range the thresholds after a sample below and after one
+above differ by 0.21 mV, 1.33 mV, 4.92 mV and 14.15 mV at those distances, so up to 0.377 LSB, and by
+0.265 LSB at tt and 0.139 LSB at ff_hot, against the project's 0.05 LSB row. A large step drives the
+preamplifier hard into one load and kicks the references through the tails, and neither recovers fully in
+the 2 ns before the next edge. In the loop, where successive samples differ by a few LSB, this acts as a
+signal-dependent threshold error of a few hundredths of an LSB for every LSB of step. The sine and ramp
+rows, which include it, stay within 1 LSB at every corner.
 
 Model and SNDR
 --------------
@@ -286,16 +316,27 @@ parameters come from runs of the same corner and mismatch sample: the thresholds
 bench's search, a linear ladder gradient of 1% end to end (an assumption, because the kit has no gradient
 model), the clock skew and kickback from a kickback run of the 15 slices, and the noise from ``.noise`` of
 slice 8's preamplifier at the latch input. The noise is an estimate, because ngspice has no periodic noise
-analysis and its devices are silent in transient. It reads 0.41 mV rms input-referred at tt, 0.33 mV at
-ss_cold and 0.52 mV at ff_hot, at most 0.014 LSB on the 0.6 V range.
+analysis and its devices are silent in transient. It reads 0.41 mV rms input-referred at tt (0.011 LSB on
+the 0.6 V range). The kickback run holds each code for a second edge and reads its kick there, with no
+input step, and gives kicks of up to 0.029 LSB.
 
 .. image:: spectrum.png
 
-The SNDR of an ideal 4-bit quantizer on this sine is 25.89 dB. The nominal corners give 25.92 to 25.93 dB
-and the mismatch samples 25.10 to 25.80 dB. The agreement bench searches every transition of the whole
-circuit at tt on both ranges with a servo, which reads D at 2.0 ns and bisects each transition in eight
-cycles, and compares them with the model's transitions, whose parameters come from block runs and never
-from the servo run. The largest difference is 0.0059 LSB.
+The SNDR of an ideal 4-bit quantizer on this sine is 25.89 dB. The model gives 25.93 dB at tt without
+mismatch and 25.16 to 25.84 dB over the mismatch samples. The agreement bench searches every transition of
+the whole circuit at tt with a servo, which reads D at 2.0 ns and bisects each transition in eight cycles,
+and compares them with the model's transitions, whose parameters come from block runs of the same sample and
+never from the servo run. Every deck of the bench draws the same mismatch for each device, and the bench
+checks it. The largest difference is 0.0095 LSB on the 1.2 V range and 0.018 LSB on the 0.6 V range without
+mismatch, and 0.015 and 0.020 LSB at two mismatch samples, where a model of ideal thresholds would be off by
+up to 0.17 LSB.
+
+On the sine bench's own 100 samples at tt, the model's codes differ from the whole circuit's at 89 samples,
+each by one code, because the circuit sees the input through the 100 ohm source and the preamplifier (a
+gain of 0.932 and 25 degrees of lag at 117.5 MHz). With the preamplifier's pole and delay from an .ac run
+and the latch's aperture from a ramp run, 19 differ. These terms are not yet in the model that gives the
+SNDR rows: with them the nominal SNDR at tt reads 24.16 dB, mostly because the gain moves the sine to about
+-1.1 dBFS, where an ideal 4-bit quantizer gives 24.05 to 24.47 dB.
 
 Encoder
 -------
@@ -325,7 +366,19 @@ Layout
 The comparator slice is 56.7 by 56.0 um, with the ladder segment entering at the bottom edge and leaving
 at the top, so that 16 slices abut in a column. The preamplifier's four input devices are fingers in a
 common-centroid row with dummies at both ends, the tails and loads sit side by side with dummies, and the
-latch is drawn mirror-symmetric under the preamplifier.
+latch is drawn mirror-symmetric under the preamplifier. VINP and VINN each run between VSS lines for the
+whole height of the slice, and NBIAS runs apart from them, so both inputs see the same neighbours: each
+couples 0.09 fF to NBIAS, 0.32 fF to VDD and 0.07 fF to CLK in the extracted slice, within 0.15 fF of each
+other to every net (``layout/coupling.py``). Each input carries about 15 fF to VSS in a slice.
+
+Supply
+------
+
+The core decouples VDD to VSS with 100 pF of ``nfet_01v8`` gates (32 of 100 by 4 um, about 16000 um2 once
+drawn, not drawn yet). With VDD and VSS each fed through 1 nH and 0.5 ohm, the core's supply stays within
+1.600 to 1.633 V at ss_cold on the 1.2 V range, and the sine gives the same codes as with an ideal supply.
+Both rails move together by up to 106 mV against the board's ground, which the differential inputs reject.
+Without the decoupling the core's own 6 pF rings near 1.5 GHz with 221 mV peak to peak.
 
 Sine conversion
 ---------------

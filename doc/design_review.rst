@@ -326,57 +326,101 @@ every leaf sees the same load.
 CPU time of each bench
 ----------------------
 
-Taken from ``.ci/run`` on a clean clone of commit e8a7294 with an empty HOME, on 8 cores with no other
-simulation running. Every bench that holds slices simulates the extracted slice. Each ngspice run uses one
-thread, so the time from a run's first to its last file is used as its CPU time, except for the
-metastability bench, which runs six decks side by side. The whole of CI took 34.9 minutes: 27.9 for the
-rows of ``signoff/blotherm.toml``, 5.2 for its planted fault (the six latency runs again), about one for
-``signoff/slice.toml``, and the rest for the build and unit tests. That is over the 30 minutes that CI aims at, and it
-stands in ``signoff/pending``.
+Taken from ``.ci/run`` on a clean clone of commit 1243e64 with an empty HOME, on 8 cores with no other
+simulation running. Every bench that holds slices simulates the extracted slice, and every bench runs one
+ngspice at a time, so the load stayed at the 8 cores and the time from a run's first to its last file is
+its CPU time. Every transient deck uses the KLU solver (see the trials below). The whole of CI took 41.1
+minutes and 256.4 CPU minutes (user and system time of ``.ci/run``): 35.2 minutes for the rows of
+``signoff/blotherm.toml``, 2.8 for its planted faults, under one for ``signoff/slice.toml``, and the rest for
+the build and unit tests. A bench's time-out is at least three times its longest run here (``minutes`` in
+``signoff/blotherm.toml``: 25 for the sine, 60 for the agreement bench, 30 by default), so it holds on a
+machine of this kind whose ngspice is three times slower.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench or fault
      - Runs in sign-off
-     - Minutes a run at tt (ss_cold where it runs only there)
+     - Minutes of the longest run
      - CPU minutes in all
    * - sine
      - 6
-     - 7.8 (1.2 V range)
-     - 48.9
-   * - linearity
-     - 19 (16 samples, 3 nominal corners)
-     - 4.4 (sample 1)
-     - 55.0
+     - 7.6 (ss_cold, 1.2 V)
+     - 40.5
+   * - linearity (thresholds and model)
+     - 17 (16 samples and tt nominal)
+     - 3.7
+     - 55.5
+   * - agreement
+     - 4 (both ranges nominal, 2 samples at 0.6 V)
+     - 12.3
+     - 43.3
    * - latency
-     - 6, and 6 more under the planted fault
-     - 5.8 (1.2 V range)
-     - 37.5, and 37.5 under the fault
-   * - metastability
-     - 1 (six decks side by side)
-     - 6.8 at ss_cold
-     - about 41
+     - 6
+     - 5.0
+     - 27.3
    * - ramp
      - 6
-     - 5.5 (1.2 V range)
-     - 32.2
-   * - kickback
-     - 6
-     - 1.2 (1.2 V range)
-     - 7.3
-   * - power
-     - 1
-     - 7.1
-     - 7.1
-   * - range_toggle
-     - 1
-     - 4.8 at ss_cold
-     - 4.8
+     - 4.5
+     - 24.1
+   * - metastability_4, _8 and _12
+     - 3, at ss_cold
+     - 6.4
+     - 18.7
+   * - memory
+     - 3
+     - 4.5 (ss_cold)
+     - 12.5
+   * - sine_supply
+     - 1, at ss_cold
+     - 6.3
+     - 6.3
    * - offset
      - 30
-     - 0.2 (sample 1)
+     - 0.2
+     - 4.5
+   * - kickback
+     - 6
+     - 0.7
+     - 3.8
+   * - power
+     - 1
+     - 3.5
+     - 3.5
+   * - range_toggle
+     - 1, at ss_cold
+     - 2.4
+     - 2.4
+   * - encoder, encoder_reset, flow
+     - 1 each
+     - 0.1
+     - 0.1
+   * - offset of ``signoff/slice.toml``
+     - 30
+     - 0.2
      - 4.6
+   * - fault ``moved_tap`` (sndr_nominal)
+     - 1 linearity run
+     - 2.7
+     - 2.7
+   * - fault ``crossed_rails`` (full_swing_decisions)
+     - 6 kickback runs
+     - 0.6
+     - 3.3
+   * - fault ``maj3_middle`` (encoder_bench)
+     - 1 encoder run, after synthesis
+     - 0.1
+     - 0.1
+
+The planted faults used to rerun the sndr row (16 mismatch samples and three nominal corners of the
+linearity bench) and the latency row (six runs), about 23 minutes of CI on two cores each. Each now aims at
+a short row of the project's own that its slip moves: the moved tap at ``sndr_nominal``, the same 24 dB on
+the model without mismatch from the single linearity run at tt (22.71 dB under the fault), and the crossed
+rails at ``full_swing_decisions``, which reads every comparator's rails at the DAC's edge in the kickback
+bench (12 wrong decisions under the fault, at every corner and range). The linearity bench now runs the
+model's kickback run after its search, as one run of the presets and the codes, the agreement bench runs its
+servo transients, search and block runs one after another, and the metastability bench is three benches, one
+a slice, each running its two decks one after the other.
 
 The settings below were then tried on the benches that take most of that time. Each was run before and
 after at tt and ss_cold with ``signoff sim signoff/blotherm.toml BENCH --corner CORNER --at fullscale=F -j 1``
@@ -418,6 +462,30 @@ as the table above does. Other simulations shared the machine (load average 3 to
      - 2.28 and 1.48 for the operating point alone (313 and 212 iterations)
      - node voltages of the operating point differ by up to 0.26 uV, and the bench was not rerun
      - no
+   * - KLU solver (``.options klu``), kickback deck at tt, 1.2 V
+     - 50.5 and 39.2
+     - none: the same time points, taps within 0.3 nV
+     - yes
+   * - KLU solver, sine at tt, 1.2 V
+     - 500.8 and 400.0
+     - none: identical codes, max_error_lsb 1, missed_samples 18, tau_ps -282.0
+     - yes
+   * - KLU solver, linearity at tt, 0.6 V, nominal
+     - 241.7 and 197.3
+     - none of the printed figures; the model's kicks moved by about 1e-5 of their value
+     - yes
+   * - KLU solver, latency at tt, 1.2 V
+     - 351.8 and 258.0
+     - none (latency_ns 0.9542, tau_ps 22.44, every delay)
+     - yes
+   * - KLU solver, ramp at tt, 1.2 V
+     - 350.9 and 254.2
+     - none
+     - yes
+   * - KLU solver, metastability_8 at ss_cold, 0.6 V
+     - 645.8 and 438.2
+     - none (thresholds 1.06882 and -0.29841 mV, every code)
+     - yes
 
 The whole linearity bench took 235 s at tt and 241 s at ss_cold, of which the search took about 162 s and the
 model's block run about 70 s. The sine took 462 s at tt and 508 s at ss_cold. In one bisection step of the
@@ -444,3 +512,22 @@ with an empty HOME then took 71.3 minutes on 8 cores: 44.4 for the rows of ``sig
 23.1 for its planted faults, against 31.7 in the run of commit bbaccd6, with every figure identical to that
 run. The 30 minutes that CI aims at are out of reach for the reason above, and the item stands in
 ``signoff/pending``.
+
+The KLU rows of the table above compare commit c94e1b9 with a copy of it whose transient decks leave the
+KLU line out. Each pair ran one after the other on one core of this machine, with the other cores busy, as
+``signoff sim signoff/blotherm.toml BENCH --corner CORNER --at fullscale=F -j 1 --samples 0`` (CPU time of
+the whole command) or, for the kickback deck and the sine's KLU run, as the deck that such a run wrote, run
+again with ngspice. KLU took 20 to 33% less CPU time and moved no printed figure, so every transient deck
+takes it. The ``.noise`` deck of the model does not, because KLU breaks ``.noise``.
+
+The cost of CI was measured on this machine for commit d93f59a and commit 1243e64. ``.ci/run`` of commit
+d93f59a used 392.9 CPU minutes up to the end of its ``signoff run signoff/blotherm.toml``, on four cores
+with every time-out raised by ``patience = 4`` and nothing else changed, because the other four cores served
+other work. Its lock check then failed, because the locked limits of the drawn core were not yet in that
+commit, so ``signoff run signoff/slice.toml`` was run after it on its own and added 5.4 CPU minutes: 398.3
+in all. ``.ci/run`` of commit 1243e64 used 256.4 CPU minutes on 8 cores, 64% of that, and took 41.1
+minutes. The rows that this round added (the agreement bench at two mismatch samples, 23 CPU minutes, the
+memory bench at three corners, 12.5, and the supply sine, 6.3) and the repaired kickback run of the model,
+about one minute more in each of 18 linearity runs, together take about 60 CPU minutes. Without them the
+CI would use about 197 CPU minutes, half of commit d93f59a's. The half that was aimed at is missed, and the
+CI time of 41.1 minutes is still above the 30 minutes that CI aims at. Both stand in ``signoff/pending``.

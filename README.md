@@ -13,7 +13,9 @@ latch sees the same load whatever it decided last, and push-pull drivers move bo
 code at once, with small keepers holding them through reset. A two-level inverter tree carries CLK to the 16
 latches. The SystemVerilog encoder corrects single bubbles with a majority of three, folded into four NAND and
 NOR levels that read both rails, and gives offset binary. It reads every even threshold from TB alone, so a
-slice that is still deciding, with both rails high or both low, moves the code by at most 1 LSB.
+slice that is still deciding, with both rails high or both low, moves the code by at most 1 LSB. The core
+decouples its supply with 100 pF of thin-oxide gates, so that it converts through a package of 1 nH and
+0.5 ohm in each rail.
 
 ```
 VINP,VINN --100R--> 16 slices: range mux -> preamp -> StrongARM -> buffers -> rail drivers -> T[15:1], TB[15:1]
@@ -45,30 +47,35 @@ side by side with dummies, and the latch is drawn mirror-symmetric under the pre
 
 ## Results
 
-The figures come from one `signoff run signoff/blotherm.toml` of commit bbaccd6, the same run as the
-datasheet (`doc/datasheet.rst`), which gives each row at tt and over corners and samples, with its plots.
-Every bench that holds comparator slices simulates the slice extracted from `layout/slice.tcl` in that run
-(capacitance only). The clock tree, the wires between slices and the encoder are simulated from their
-netlists.
+The figures come from the clean-clone `.ci/run` of commit 1243e64, whose `signoff run signoff/blotherm.toml`
+ended in SIGNOFF OPEN with the hysteresis row as its only miss, and whose `signoff run signoff/slice.toml`
+ended in SIGNOFF PASS. `doc/datasheet.rst` gives each row at tt and over corners and samples, with its
+plots. Every bench that holds comparator slices simulates the slice extracted from `layout/slice.tcl` in
+that run (capacitance only). The clock tree, the wires between slices, the supply decoupling and the encoder
+are simulated from their netlists.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Latency at 8 mV overdrive, CLK to D (rails plus routed encoder) | at most 2.0 ns | 1.704 ns | ss_cold | extracted slice |
-| Latch time constant (project row) | at most 40 ps | 38.1 ps | ss_cold | extracted slice |
+| Latch time constant (project row) | at most 40 ps | 34.7 ps | ss_cold | extracted slice |
 | Code error, -0.5 dBFS 117.5 MHz sine, 100 samples | at most 1 LSB | 1 LSB | every corner and range | extracted slice |
+| Code error on the sine through a package supply, 1 nH and 0.5 ohm a rail (project row) | at most 1 LSB | 1 LSB | ss_cold, 1.2 V | extracted slice |
 | Code error, slow full-scale ramp | at most 1 LSB | 0 LSB | every corner and range | extracted slice |
-| DNL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.328 LSB | tt | extracted slice |
-| INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.307 LSB | tt | extracted slice |
-| DNL stretch goal | at most 0.25 LSB | 0.328 LSB, missed | tt | extracted slice |
-| Offset sigma, slice 1, 30 mismatch samples | at most 4.4 mV | 3.46 mV | tt | extracted slice |
-| Offset sigma of the drawn slice alone (`signoff/slice.toml`, commit 6911561) | at most 4.4 mV | 3.45 mV | tt | extracted slice |
-| Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.083 LSB | ss_cold, 0.6 V | extracted slice |
-| Threshold shift with the previous decision (project row) | at most 0.05 LSB | 0.0059 LSB | ss_cold | extracted slice |
-| SNDR, 0.6 V range, 16 mismatch samples | at least 24 dB | 25.10 dB | tt | model |
-| SNDR stretch goal | at least 25 dB | 25.10 dB, met | tt | model |
-| Model against the whole circuit's transitions | at most 0.15 LSB | 0.0059 LSB | tt, 1.2 V | model and extracted slice |
-| Power, 250 MS/s, 1.2 V range | at most 8 mW | 5.01 mW | tt | extracted slice |
-| Codes more than 1 LSB off, 1 mV to 1 uV from a threshold (project row) | none | 0 | ss_cold | extracted slice |
+| Rails not at the input's decision on a 9 LSB square input (project row) | none | 0 | every corner and range | extracted slice |
+| DNL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.378 LSB | tt | extracted slice |
+| INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.353 LSB | tt | extracted slice |
+| DNL stretch goal | at most 0.25 LSB | 0.378 LSB, missed | tt | extracted slice |
+| Offset sigma, slice 1, 30 mismatch samples | at most 4.4 mV | 3.41 mV | tt | extracted slice |
+| Offset sigma of the drawn slice alone (`signoff/slice.toml`) | at most 4.4 mV | 3.41 mV | tt | extracted slice |
+| Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.080 LSB | ss_cold, 0.6 V | extracted slice |
+| Threshold shift with the previous sample 2 mV to 7 LSB away (project row) | at most 0.05 LSB | 0.377 LSB, missed | ss_cold, 0.6 V | extracted slice |
+| SNDR, 0.6 V range, 16 mismatch samples | at least 24 dB | 25.16 dB | tt | model |
+| SNDR without mismatch (project row) | at least 24 dB | 25.93 dB | tt | model |
+| SNDR stretch goal | at least 25 dB | 25.16 dB, met | tt | model |
+| Model against the whole circuit's transitions | at most 0.15 LSB | 0.018 LSB | tt, 0.6 V | model and extracted slice |
+| Model against the whole circuit's transitions, 2 mismatch samples (project row) | at most 0.15 LSB | 0.020 LSB | tt, 0.6 V | model and extracted slice |
+| Power, 250 MS/s, 1.2 V range | at most 8 mW | 5.00 mW | tt | extracted slice |
+| Codes more than 1 LSB off, 1 mV to 1 uV from a threshold, slices 4, 8 and 12 (project rows) | none | 0 | ss_cold | extracted slice |
 | Sampling edges after a RANGE change (project row) | at most 10 | 10, at the limit | ss_cold | extracted slice |
 | Encoder testbench failures | none | 0 in 41472 cases | RTL and netlist | logic |
 | Unknown encoder outputs after power-up | none | 0 of 35560 bits | RTL and netlist | logic |
@@ -88,7 +95,11 @@ and LVS catches it.
 
 `signoff/pending` lists every row, block and planted fault that is not built or not met yet, with its
 reason, and `make test` prints it. Every row of the specification is built and met, except the DNL stretch
-goal, which gates nothing. CI takes longer than the 30 minutes it aims at, and that stands in `signoff/pending` too.
+goal, which gates nothing. The project's hysteresis row is missed: a slice's threshold moves by up to
+0.38 LSB with the size of the previous input step, and its fix lies in the slice's own devices. The model
+that gives the SNDR does not yet carry the preamplifier's response, which its comparison with the whole
+circuit's sine codes asks for. CI takes longer than the 30 minutes it aims at, and its CPU time is above
+half of what it was before this round. Each of these stands in `signoff/pending`.
 
 ## Known simulator limitation
 
