@@ -197,10 +197,12 @@ figure comes from the schematic or from the extracted slice.
        stimulus through the whole circuit and through the model and counts the codes that differ. For that
        comparison the model gained the preamplifier's pole and delay (an .ac of the whole core at
        117.5 MHz) and the latch's aperture (a ramp bisection of the whole core), as optional parameters.
-     - ``signoff sim ... agreement --corner tt --at fullscale=0.6 --samples 2`` (extracted slice, branch
-       work merged in commit 7a11c68): 0.0146 and 0.0207 LSB, against 0.1392 and 0.1733 LSB for the ideal
-       model, and 0.0189 LSB nominal. ``tests/test_agreement.py`` holds sample 2's transitions and shows that
-       the ideal model fails the row while the fitted model meets it. On the sine's 100 samples at tt
+     - ``signoff sim ... agreement --corner tt --at fullscale=0.6 --samples 2`` (extracted slice, on the
+       work merged in commit 7a11c68, without the KLU solver): 0.0146 and 0.0207 LSB, against 0.1392 and
+       0.1733 LSB for the ideal model, and 0.0189 LSB nominal. The CI run of commit 1243e64 gives 0.0151 and
+       0.0200 LSB at the samples, and 0.0183 LSB (0.6 V) and 0.0095 LSB (1.2 V) nominal.
+       ``tests/test_agreement.py`` holds sample 2's transitions from the first run and shows that the ideal
+       model fails the row while the fitted model meets it. On the sine's 100 samples at tt
        (0.6 V range), 89 codes differ with the model as it was, 31 with the preamplifier's response and 19
        with the aperture as well, each by one code. 18 of the 19 are the model sampling late, which fits the
        step-dependent threshold of R10, which the model lacks. The response lowers the model's nominal SNDR
@@ -223,7 +225,8 @@ figure comes from the schematic or from the extracted slice.
        about 3% of the step. The other 14 slices add about 28% through the shared 100 ohm input.
      - ``memory`` on the extracted slice (commit e22c516): 0.383 LSB at ss_cold (14.4 mV at 7 LSB, 5.0 mV
        at 2 LSB, 1.33 mV at 0.5 LSB, 0.21 mV at 2 mV), 0.268 LSB at tt and 0.142 LSB at ff_hot, against
-       0.05 LSB. It reproduces the review's case (+1.077 and -0.256 mV). Slice 4 shifts less at every
+       0.05 LSB. The CI run of commit 1243e64, with the KLU solver and the new input lines, gives 0.377,
+       0.265 and 0.139 LSB. It reproduces the review's case (+1.077 and -0.256 mV). Slice 4 shifts less at every
        corner, and the 1.2 V range less in LSB (0.227 LSB at ss_cold). The split core, where every slice
        has its own input, misses 25 to 40% of the shift, so it is kept as a review run
        (``memory_split``). Trials on slice 8 at ss_cold, shift at 7 LSB: ideal references leave 6.88 of
