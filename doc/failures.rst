@@ -233,7 +233,7 @@ also reaches the references, and the nominal agreement moved to 0.053 LSB. The c
 the patterns, each preset is followed by its own 2 mV step to the test level as in the search, and each code
 is held for a second edge at which its kick is read with no input step. The nominal agreement at tt on the
 0.6 V range is 0.0189 LSB, the largest kick 0.029 LSB, and the nominal SNDR at tt 25.931 dB against 25.930 dB
-(``agreement`` and a kickback run outside sign-off, extracted slice).
+(``agreement`` and a kickback run outside sign-off, extracted slice, on the work merged in commit 7a11c68).
 
 Model codes apart from the circuit's on the sine
 ------------------------------------------------
@@ -241,7 +241,7 @@ Model codes apart from the circuit's on the sine
 The model sampled the input at the clock leaf, while the whole circuit sees it through the 100 ohm source and
 the preamplifier, with a gain of 0.932 and 25 degrees of lag at 117.5 MHz, and decides a ramp about 350 ps
 before the edge. On the sine bench's own stimulus at tt (0.6 V range), 89 of the 100 codes differed from the
-circuit's by one code (``agreement_sine``, extracted slice). The model takes the preamplifier's pole and
+circuit's by one code (``agreement_sine``, extracted slice, on the work merged in commit 7a11c68). The model takes the preamplifier's pole and
 delay from an .ac run and the latch's aperture from a ramp run, which leaves 19. Most of the rest follow the
 step-dependent threshold below. The linearity bench's model does not take the response yet.
 
@@ -251,7 +251,7 @@ Core supply rang through the package
 With VDD and VSS each fed through 1 nH and 0.5 ohm and no decoupling, the core's own rail capacitance (about
 6 pF) rang near 1.5 GHz with 221 mV peak to peak, the supply fell to 1.534 V during the latch's decision, and
 six more sine samples came out 1 LSB off than with an ideal supply (``sine_supply``, ss_cold, 1.2 V range,
-extracted slice). The core now carries 100 pF of ``nfet_01v8`` gates from VDD to VSS, which holds the supply
+extracted slice, on the work merged in commit ea4a10f). The core now carries 100 pF of ``nfet_01v8`` gates from VDD to VSS, which holds the supply
 within 33 mV and gives the same codes as the ideal supply.
 
 Threshold memory of the previous input step
@@ -259,7 +259,7 @@ Threshold memory of the previous input step
 
 After a previous sample 7 LSB away, slice 8's thresholds after a 0 and after a 1 differ by 14.4 mV (0.383 LSB)
 at ss_cold on the 0.6 V range, against 0.21 mV when the previous sample lies 2 mV away (``memory``, extracted
-slice, shared input). A large step drives the preamplifier hard into one load, about 1 V differential, and
+slice, shared input, commit e22c516, merged in commit 7bb1c20). A large step drives the preamplifier hard into one load, about 1 V differential, and
 its outputs recover with a time constant of about 0.6 ns. The same step reaches the reference gates through
 the tails and the gate-to-drain capacitance, and they recover through the range mux into 0.81 pF with about
 1 ns. With 2 ns from the step to the edge, about 3% of the step is left, and the other slices add about 28%
