@@ -334,7 +334,8 @@ up to 0.17 LSB.
 On the sine bench's own 100 samples at tt, the model's codes differ from the whole circuit's at 89 samples,
 each by one code, because the circuit sees the input through the 100 ohm source and the preamplifier (a
 gain of 0.932 and 25 degrees of lag at 117.5 MHz). With the preamplifier's pole and delay from an .ac run
-and the latch's aperture from a ramp run, 19 differ. These terms are not yet in the model that gives the
+and the latch's aperture from a ramp run, 19 differ (``agreement_sine``, a review bench outside sign-off, on
+the work merged in commit 7a11c68). These terms are not yet in the model that gives the
 SNDR rows: with them the nominal SNDR at tt reads 24.16 dB, mostly because the gain moves the sine to about
 -1.1 dBFS, where an ideal 4-bit quantizer gives 24.05 to 24.47 dB.
 
@@ -369,7 +370,7 @@ common-centroid row with dummies at both ends, the tails and loads sit side by s
 latch is drawn mirror-symmetric under the preamplifier. VINP and VINN each run between VSS lines for the
 whole height of the slice, and NBIAS runs apart from them, so both inputs see the same neighbours: each
 couples 0.09 fF to NBIAS, 0.32 fF to VDD and 0.07 fF to CLK in the extracted slice, within 0.15 fF of each
-other to every net (``layout/coupling.py``). Each input carries about 15 fF to VSS in a slice.
+other to every net (``layout/coupling.py`` on the slice extracted from commit ea4a10f). Each input carries about 15 fF to VSS in a slice.
 
 Supply
 ------
@@ -378,7 +379,8 @@ The core decouples VDD to VSS with 100 pF of ``nfet_01v8`` gates (32 of 100 by 4
 drawn, not drawn yet). With VDD and VSS each fed through 1 nH and 0.5 ohm, the core's supply stays within
 1.600 to 1.633 V at ss_cold on the 1.2 V range, and the sine gives the same codes as with an ideal supply.
 Both rails move together by up to 106 mV against the board's ground, which the differential inputs reject.
-Without the decoupling the core's own 6 pF rings near 1.5 GHz with 221 mV peak to peak.
+Without the decoupling the core's own 6 pF rings near 1.5 GHz with 221 mV peak to peak (``sine_supply`` on
+the work merged in commit ea4a10f, with the decoupling left out).
 
 Sine conversion
 ---------------
