@@ -127,13 +127,7 @@ def memory_control(slices, lsb, steps=STEPS, window=WINDOW, spans=None):
             cycle = 1 + 4 * j
             for name, offset in (("preset0", 0), ("after0", 1), ("preset1", 2), ("after1", 3)):
                 control.append(f"  meas tran {name} find rails at={edge(cycle + offset) + READ:.4e}")
-            # Count a preset only once the interval is narrow enough that the preset must have decided
-            control += [f"  let near0 = (high0[{n}] - low0[{n}]) lt {2 * span:.6e}",
-                        f"  let near1 = (high1[{n}] - low1[{n}]) lt {2 * span:.6e}",
-                        "  if (near0 & (preset0 > 0))", f"    let preset_miss[{n}] = preset_miss[{n}] + 1", "  end",
-                        "  if (near1 & (preset1 < 0))", f"    let preset_miss[{n}] = preset_miss[{n}] + 1", "  end",
-                        "  if after0 > 0", f"    let high0[{n}] = mid0[{n}]", "  else", f"    let low0[{n}] = mid0[{n}]", "  end",
-                        "  if after1 > 0", f"    let high1[{n}] = mid1[{n}]", "  else", f"    let low1[{n}] = mid1[{n}]", "  end"]
+            control += thresholds.bisection_step(n, f"{2 * span:.6e}", "preset0", "preset1")
     control += ["  destroy all", "end"]
     for i, k in enumerate(slices):
         for j in range(len(spans)):

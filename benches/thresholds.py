@@ -107,6 +107,21 @@ def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
     return lines, "slice" in missing
 
 
+def bisection_step(index, near, preset0="first", preset1="second"):
+    """Control lines that count a failed preset and halve both intervals of one search, from its measured rails.
+
+    A preset counts only once the interval is narrower than near, so that the preset must have decided.
+    """
+    # Compare with lt, because a bare < on a let line is read as input redirection and leaves near0 unset
+    i = index
+    return [f"  let near0 = (high0[{i}] - low0[{i}]) lt {near}",
+            f"  let near1 = (high1[{i}] - low1[{i}]) lt {near}",
+            f"  if (near0 & ({preset0} > 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
+            f"  if (near1 & ({preset1} < 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
+            "  if after0 > 0", f"    let high0[{i}] = mid0[{i}]", "  else", f"    let low0[{i}] = mid0[{i}]", "  end",
+            "  if after1 > 0", f"    let high1[{i}] = mid1[{i}]", "  else", f"    let low1[{i}] = mid1[{i}]", "  end"]
+
+
 def search_control(slices, lsb, steps, window=WINDOW, probes=()):
     """Bisect every slice after each previous decision at once. Each step is one transient of four edges.
 
@@ -137,13 +152,7 @@ def search_control(slices, lsb, steps, window=WINDOW, probes=()):
         control.append(f"  let rails = v(t{k}) - v(tb{k})")
         for name, time in (("first", "4.4n"), ("after0", "6.4n"), ("second", "12.4n"), ("after1", "14.4n")):
             control.append(f"  meas tran {name} find rails at={time}")
-        # Compare with lt, because a bare < on a let line is read as input redirection and leaves near0 unset
-        control += [f"  let near0 = (high0[{i}] - low0[{i}]) lt {2 * PRESET_DISTANCE}",
-                    f"  let near1 = (high1[{i}] - low1[{i}]) lt {2 * PRESET_DISTANCE}",
-                    "  if (near0 & (first > 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
-                    "  if (near1 & (second < 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
-                    "  if after0 > 0", f"    let high0[{i}] = mid0[{i}]", "  else", f"    let low0[{i}] = mid0[{i}]", "  end",
-                    "  if after1 > 0", f"    let high1[{i}] = mid1[{i}]", "  else", f"    let low1[{i}] = mid1[{i}]", "  end"]
+        control += bisection_step(i, f"{2 * PRESET_DISTANCE}", "first", "second")
     control += ["  destroy all", "end"]
     for i, k in enumerate(slices):
         control += [f"let found = (low0[{i}] + high0[{i}]) / 2", f"echo after0 {k} $&found",
