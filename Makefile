@@ -84,6 +84,8 @@ review: all
 	signoff sim $(CONFIG) power_encoder_nets --corner tt --at fullscale=1.2
 	signoff sim $(CONFIG) power_no_encoder --corner tt --at fullscale=1.2
 	$(PYTHON) benches/review/encoder_charge.py compare $(ENCODER_NETS_RUN) $(NO_ENCODER_RUN)
+	signoff sim $(CONFIG) agreement_sine --corner tt --at fullscale=0.6
+	signoff sim $(CONFIG) memory_split memory_slice4 --corner ss_cold --at fullscale=0.6
 
 # The shortest bench of each block at the crossings of the specification's ranges, outside CI
 # The latency bench gives the latch time constant of the latch_tau row too.
