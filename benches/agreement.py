@@ -111,7 +111,8 @@ def check_draws(logs, slices=DRAW_SLICES):
 
 def sine_deck(header, netlist):
     """The sine bench's deck with this bench's header and netlist, also writing its input sources."""
-    replaced = {"title": 0, "quantizer": 0, "encoder": 0, "load": 0, "fullscale": 0, "save": 0, "wrdata": 0}
+    replaced = {"title": 0, "quantizer": 0, "encoder": 0, "load": 0, "stimulus": 0, "fullscale": 0, "save": 0,
+                "wrdata": 0}
     lines = (ROOT / "benches" / "sine.sp").read_text().split("\n")
     deck = [lines[0], f'.include "{header}"']
     replaced["title"] = 1
@@ -122,9 +123,11 @@ def sine_deck(header, netlist):
         elif line.strip() == ".include encoder_cosim.spice":
             deck.append((ROOT / "benches" / "encoder_cosim.spice").read_text().replace("$ROOT", str(ROOT)))
             replaced["encoder"] += 1
-        elif line.strip() == ".include encoder_load.spice":
-            deck.append(f'.include "{ROOT}/benches/encoder_load.spice"')
-            replaced["load"] += 1
+        # The deck runs in the bench's folder, so its own includes take their path in benches/
+        elif line.strip() in (".include encoder_load.spice", ".include sine_stimulus.spice"):
+            name = line.split()[1]
+            deck.append(f'.include "{ROOT}/benches/{name}"')
+            replaced["load" if name == "encoder_load.spice" else "stimulus"] += 1
         # The header sets the full scale of the run
         elif re.match(r"\.param fullscale=", line):
             replaced["fullscale"] += 1

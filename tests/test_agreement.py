@@ -1,6 +1,7 @@
 """Agreement bench."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -97,8 +98,11 @@ def test_sine_deck_keeps_the_stimulus_and_takes_the_bench_header(tmp_path):
     assert lines[0] == original.split("\n")[0]
     assert lines[1] == '.include "/run/header.spice"'
     assert f'.include "{netlist}"' in lines and f'.include "{ROOT}/cells/clock_tree.spice"' in lines
+    assert f'.include "{ROOT}/benches/sine_stimulus.spice"' in lines
+    assert f'.include "{ROOT}/benches/encoder_load.spice"' in lines
+    assert not [line for line in lines if re.match(r'\.include [^"/]', line)]
     for line in original.split("\n"):
-        if line.startswith(("vinp ", "vinn ", "rinp ", "rinn ", "vclk ", ".param amplitude", ".param frequency", "tran ")):
+        if line.startswith(("vdd ", "xcore ", "tran ")):
             assert line in lines
     assert not any(line.startswith(".param fullscale") or "quantizer.spice" in line for line in lines)
     assert "$ROOT" not in deck and f'simulation="{ROOT}/build/encoder/encoder_cosim.so"' in deck
