@@ -98,21 +98,13 @@ def kickback_control(rows, vdd, name, probes=()):
             f"wrdata {name}.txt " + " ".join(nodes), ".endc", ".end"], [node[2:-1].replace("xcore.", "") for node in nodes]
 
 
-def start_kickback(folder, name, rows, lsb, vdd, header, netlist, probes=()):
-    """Start a kickback and clock tree run of the given patterns, and return what reading it needs."""
+def run_kickback(folder, name, rows, lsb, vdd, header, netlist, probes=()):
+    """Run a kickback and clock tree run of the given patterns, and read its kicks and clock delays."""
     core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), SLICES)
     lines, _ = thresholds.circuit(netlist, core, ports, SLICES, lsb, vdd)
     control, names = kickback_control(rows, vdd, name, probes)
-    started = thresholds.start_ngspice(folder, name, "\n".join(["* kickback and clock tree run of the model",
-                                                                f'.include "{header}"', thresholds.SOLVER]
-                                                               + lines + control) + "\n")
-    return name, rows, names, started
-
-
-def finish_kickback(folder, vdd, run):
-    """Wait for a started kickback run, and read its kicks and clock delays."""
-    name, rows, names, started = run
-    thresholds.finish_ngspice(*started)
+    thresholds.run_ngspice(folder, name, "\n".join(["* kickback and clock tree run of the model",
+                                                    f'.include "{header}"', thresholds.SOLVER] + lines + control) + "\n")
     return read_blocks(folder, rows, names, vdd, name)
 
 
@@ -274,9 +266,7 @@ def parameters(lsb, after0, after1, run, probes=(), response_at=None):
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     print("model: kickback and clock tree run of the search's presets and the codes", flush=True)
-    kick, delays = finish_kickback(folder, vdd, start_kickback(folder, "blocks", patterns(lsb, after0, after1),
-                                                              lsb, vdd, header, netlist, probes))
-    kickback_source = f"kickback run of {run} (blocks.log)"
+    kick, delays = run_kickback(folder, "blocks", patterns(lsb, after0, after1), lsb, vdd, header, netlist, probes)
     print("model: preamplifier noise run", flush=True)
     sigma, gain = preamp_noise(folder, lsb, vdd, header, netlist)
     print(f"model: preamplifier gain {gain:.3f} at {NOISE_START:g} Hz in the noise run", flush=True)
@@ -290,7 +280,7 @@ def parameters(lsb, after0, after1, run, probes=(), response_at=None):
                                "cells/blotherm.spice", "slope": GRADIENT_SLOPE, "span_v": LADDER_SPAN,
                      "taps": ladder_taps(lsb)},
         "skew": {"source": f"clock tree of the kickback run of {run} (blocks.log)", "delay_s": delays},
-        "kickback": {"source": kickback_source,
+        "kickback": {"source": f"kickback run of {run} (blocks.log)",
                      "previous_code_v": [[kick[k][f"code{c}"] for c in range(blotherm.CODES)] for k in SLICES],
                      "search_after0_v": [kick[k]["search_after0"] for k in SLICES],
                      "search_after1_v": [kick[k]["search_after1"] for k in SLICES]},

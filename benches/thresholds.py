@@ -113,13 +113,12 @@ def bisection_step(index, near, preset0="first", preset1="second"):
     A preset counts only once the interval is narrower than near, so that the preset must have decided.
     """
     # Compare with lt, because a bare < on a let line is read as input redirection and leaves near0 unset
-    i = index
-    return [f"  let near0 = (high0[{i}] - low0[{i}]) lt {near}",
-            f"  let near1 = (high1[{i}] - low1[{i}]) lt {near}",
-            f"  if (near0 & ({preset0} > 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
-            f"  if (near1 & ({preset1} < 0))", f"    let preset_miss[{i}] = preset_miss[{i}] + 1", "  end",
-            "  if after0 > 0", f"    let high0[{i}] = mid0[{i}]", "  else", f"    let low0[{i}] = mid0[{i}]", "  end",
-            "  if after1 > 0", f"    let high1[{i}] = mid1[{i}]", "  else", f"    let low1[{i}] = mid1[{i}]", "  end"]
+    return [f"  let near0 = (high0[{index}] - low0[{index}]) lt {near}",
+            f"  let near1 = (high1[{index}] - low1[{index}]) lt {near}",
+            f"  if (near0 & ({preset0} > 0))", f"    let preset_miss[{index}] = preset_miss[{index}] + 1", "  end",
+            f"  if (near1 & ({preset1} < 0))", f"    let preset_miss[{index}] = preset_miss[{index}] + 1", "  end",
+            "  if after0 > 0", f"    let high0[{index}] = mid0[{index}]", "  else", f"    let low0[{index}] = mid0[{index}]", "  end",
+            "  if after1 > 0", f"    let high1[{index}] = mid1[{index}]", "  else", f"    let low1[{index}] = mid1[{index}]", "  end"]
 
 
 def search_control(slices, lsb, steps, window=WINDOW, probes=()):
