@@ -324,7 +324,8 @@ encoder is timed at ff_hot_1v62 with ff_n40C_1v56.
 The preamplifier's gain falls to 3.3 with low load resistance (3.31 at ff_hot on the sign-off corners, so the
 crossing adds nothing to it). The gain of 4 is a budget at tt that sets how much of the latch's offset and
 noise reaches the input, and the offset rows are judged at tt. The nominal tree has no skew, because
-every leaf sees the same load.
+every leaf sees the same load. The crossings were not run again after the routed encoder, the new input
+lines of the slice or the supply decoupling, so their figures hold for the commits named above only.
 
 CPU time of each bench
 ----------------------

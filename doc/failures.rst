@@ -266,3 +266,13 @@ the tails and the gate-to-drain capacitance, and they recover through the range 
 through the shared input. Wider mux gates and shorter loads together bring it to 0.045 LSB, but the latch's
 time constant then rises to 44.6 ps, over its 40 ps row. The fix is still open and stands in
 ``signoff/pending``.
+
+Review bench's sine deck lost its stimulus
+------------------------------------------
+
+The sine stimulus moved out of ``benches/sine.sp`` into ``benches/sine_stimulus.spice``, which the deck
+includes by a relative name, while the agreement bench's review run with the sine (``agreement_sine``)
+copies the deck into its own run folder, where that name resolves to no file. Its unit test still passed,
+because the stimulus lines that it looked for in the deck had moved too. Found by reading the change, not
+by a run. The bench now includes the stimulus by its path in ``benches/``, and the test requires that no
+relative include is left (commit de2c02e). The review run itself has not been run again since.

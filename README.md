@@ -99,7 +99,8 @@ goal, which gates nothing. The project's hysteresis row is missed: a slice's thr
 0.38 LSB with the size of the previous input step, and its fix lies in the slice's own devices. The model
 that gives the SNDR does not yet carry the preamplifier's response, which its comparison with the whole
 circuit's sine codes asks for. CI takes longer than the 30 minutes it aims at, and its CPU time is above
-half of what it was before this round. Each of these stands in `signoff/pending`.
+half of what it was before this round. The core is not yet drawn as one block, and the 5-bit version is
+not built. Each of these stands in `signoff/pending`.
 
 ## Known simulator limitation
 
