@@ -534,4 +534,8 @@ minutes. The rows that this round added (the agreement bench at two mismatch sam
 memory bench at three corners, 12.5, and the supply sine, 6.3) and the repaired kickback run of the model,
 about one minute more in each of 18 linearity runs, together take about 60 CPU minutes. Without them the
 CI would use about 197 CPU minutes, half of commit d93f59a's. The half that was aimed at is missed, and the
-CI time of 41.1 minutes is still above the 30 minutes that CI aims at. Both stand in ``signoff/pending``.
+CI time of 41.1 minutes is still above the 30 minutes that CI aims at. A second clean-clone ``.ci/run``,
+of commit b6d47f7, ran the same decks and gave every figure identical, in 32.7 minutes and 198.7 CPU
+minutes, 50% of commit d93f59a's. Every bench ran about a quarter faster in it than in the run of commit
+1243e64, so this machine's speed moved between the runs, and none of the three was measured side by side
+with another. The half is therefore not shown met. Both items stand in ``signoff/pending``.
