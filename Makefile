@@ -38,13 +38,15 @@ servo:
 tables:
 	$(PYTHON) design/tables.py
 
-# The drawn comparator slice, build/layout/slice.gds
+# The drawn comparator slice, build/layout/slice.gds, then the core that places it, build/layout/blotherm.gds
 layout:
 	$(MAGIC) layout/slice.tcl </dev/null
+	$(MAGIC) layout/core.tcl </dev/null
 
-# Plot of the drawn slice, doc/slice_layout.png
+# Plots of the drawn slice and core, doc/slice_layout.png and doc/core_layout.png
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/blotherm.gds -rd png=doc/core_layout.png -rd core=1
 
 # The datasheet's plots from a finished sign-off run, RUN, whose name TITLE gives
 RUN ?= build/signoff/blotherm
@@ -59,12 +61,14 @@ plots: setup
 test: setup all layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 	signoff run signoff/slice.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 signoff: all layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 	signoff run signoff/slice.toml
 
 # The 117.5 MHz sine at typical, both ranges, with its codes and plot
