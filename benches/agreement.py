@@ -78,14 +78,31 @@ def gate_device(cells, cell, port):
     raise measure.MeasureError(f"no transistor of subcircuit {cell} has its gate on {port}")
 
 
+def extracted_gate_device(netlist_text, k, port="vinp"):
+    """Instance and model of the first transistor of slice k with its gate on port in the extracted core.
+
+    The decks that compare draws all take the same extracted netlist, so they name the same finger.
+    """
+    body = re.search(r"(?ms)^\.subckt blotherm .*?$(.*?)^\.ends", netlist_text)
+    for line in body[1].split("\n"):
+        fields = line.lower().split()
+        if len(fields) > 5 and fields[0].startswith("x") and fields[5].startswith("sky130_fd_pr__") and "fet" in fields[5]:
+            if fields[2] == port and any(net.startswith(f"xslice{k}_") for net in fields[1:5]):
+                return fields[0], fields[5]
+    raise measure.MeasureError(f"the extracted core has no transistor of slice {k} with its gate on {port}")
+
+
 def draw_probes(netlist_text, slices=DRAW_SLICES):
     """Control lines that echo the threshold shift that the kit drew for the VINP input device of each slice."""
-    cells = subcircuits(netlist_text, *(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
-    path, model = gate_device(cells, "slice", "vinp")
     lines = []
+    if thresholds.extracted(netlist_text):
+        devices = {k: "m.xcore.{}.m{}".format(*extracted_gate_device(netlist_text, k)) for k in slices}
+    else:
+        cells = subcircuits(netlist_text, *(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+        path, model = gate_device(cells, "slice", "vinp")
+        devices = {k: ".".join(["m.xcore", f"xslice{k}"] + path + [f"m{model}"]) for k in slices}
     for k in slices:
-        device = ".".join(["m.xcore", f"xslice{k}"] + path + [f"m{model}"])
-        lines += [f"let draw = @{device}[{DRAW_PARAMETER}]", f"echo mismatch_draw {k} $&draw"]
+        lines += [f"let draw = @{devices[k]}[{DRAW_PARAMETER}]", f"echo mismatch_draw {k} $&draw"]
     return lines
 
 

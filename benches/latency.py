@@ -82,7 +82,7 @@ def main():
         print(f"threshold_{k}_after1_mv = {high * 1e3:.5f}")
 
     # Run the cycles
-    core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), SLICES, keep_others=True)
+    core, ports = thresholds.split_core(thresholds.core_text(netlist), SLICES, keep_others=True)
     lines, _ = thresholds.circuit(netlist, core, ports, SLICES, lsb, vdd, lsb / 2)
     print(f"running {len(OVERDRIVES)} cycles beyond each threshold", flush=True)
     thresholds.run_ngspice(folder, "latency", "\n".join(["* latency and time constant", f'.include "{header}"', thresholds.SOLVER] + lines

@@ -8,6 +8,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from model import measure  # noqa: E402
+from cells.blotherm_core import tapped_nodes  # noqa: E402
 
 COMPARATORS = range(1, 16)
 ENCODER_TIMING = HERE.parent / "build" / "encoder" / "encoder_delay_tt.txt"
@@ -60,7 +61,7 @@ def encoder_cosim():
             ".ends encoder_cosim"]
 
 
-LADDER = range(1, 32)
+LADDER = tapped_nodes()
 REFERENCE_PROBES = [f"v(xcore.xslice{k}.{side})" for k in COMPARATORS for side in ("refp", "refn")]
 RAILS = ["v(vinp)", "v(vinn)"] + [f"v({rail}{k})" for rail in ("t", "tb") for k in COMPARATORS]
 

@@ -65,19 +65,16 @@ def edge(cycle):
 
 def shared_circuit(netlist, core, ports, k, lsb, vdd):
     """The whole core with its shared input driven by the search source of slice k."""
-    text = Path(netlist).read_text()
     nodes = {port: port.lower() for port in ports}
     nodes.update({"VDD": "vdd", "VSS": "0", "VINP": f"vinp{k}", "VINN": f"vinn{k}"})
-    lines = [f'.include "{netlist}"']
-    missing = [cell for cell in ("slice", "ladder_segment", "clock_tree") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
-    lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
+    lines, schematic = thresholds.core_includes(netlist)
     lines += [core] + thresholds.sources(vdd, lsb)
     lines += [f"vp{k} vp_source{k} 0 pwl(0 {COMMON_MODE} 1n {COMMON_MODE})", f"rp{k} vp_source{k} vinp{k} 100",
               f"vn{k} vn_source{k} 0 pwl(0 {COMMON_MODE} 1n {COMMON_MODE})", f"rn{k} vn_source{k} vinn{k} 100"]
     lines.append("xcore " + " ".join(nodes[port] for port in ports) + " blotherm_split")
     load = encoder_input()
     lines += [f"c{port.lower()}_encoder {port.lower()} 0 {load}" for port in ports if re.fullmatch(r"TB?\d+", port)]
-    return lines, "slice" in missing
+    return lines, schematic
 
 
 def memory_control(slices, lsb, steps=STEPS, window=WINDOW, spans=None):
@@ -182,7 +179,7 @@ def deck(slices, lsb, shared, steps=STEPS, window=WINDOW, spans=None):
         raise SystemExit("the shared input is searched one slice at a time")
 
     # Build the whole core on the searched slice's input, or the split core
-    text = (ROOT / "cells" / "blotherm.spice").read_text()
+    text = thresholds.core_text(netlist)
     if shared:
         core, ports = thresholds.split_core(text, [], keep_others=True)
         lines, schematic = shared_circuit(netlist, core, ports, slices[0], lsb, vdd)

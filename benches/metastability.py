@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import thresholds  # noqa: E402
+from benches import servo, thresholds  # noqa: E402
 from model import measure  # noqa: E402
 
 DISTANCES = (1e-3, 100e-6, 10e-6, 1e-6)
@@ -32,10 +32,7 @@ DAC_EDGE = TEST_EDGE + 2.0e-9
 
 def circuit(netlist, vdd, lsb):
     """The whole core with one shared input, its encoder as kit cells and 20 fF on each D."""
-    text = Path(netlist).read_text()
-    lines = [f'.include "{netlist}"']
-    missing = [cell for cell in ("slice", "clock_tree") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
-    lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
+    lines = servo.core_includes(netlist)
     encoder = ROOT / "build" / "encoder" / "encoder_cells.spice"
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     for path in (encoder, kit):
@@ -43,7 +40,6 @@ def circuit(netlist, vdd, lsb):
             raise SystemExit(f"{path} is missing: build the encoder (make encoder) and set PDK_ROOT")
     rails = " ".join(f"t{k}" for k in range(1, 16)) + " " + " ".join(f"tb{k}" for k in range(1, 16))
     lines += [
-        f'.include "{ROOT}/cells/blotherm.spice"',
         f'.include "{kit}"',
         f'.include "{encoder}"',
     ] + thresholds.sources(vdd, lsb) + [

@@ -45,17 +45,19 @@ APERTURE_EDGES = (FIRST_EDGE + CLOCK_MIDPOINT + PERIOD, FIRST_EDGE + CLOCK_MIDPO
 
 
 def ladder_taps(lsb):
-    """REFP and REFN ladder nodes of each slice on this range, from the tap map of cells/blotherm.spice."""
+    """REFP and REFN ladder nodes of each slice on this range, from the tap map of cells/blotherm.spice.
+
+    A slice's ports run VINP VINN REFP_WIDE REFP_NARROW REFN_WIDE REFN_NARROW, each reference on its ladder node.
+    """
     text = (ROOT / "cells" / "blotherm.spice").read_text()
-    side = "NARROW" if lsb < 0.05 else "WIDE"
+    columns = (2, 4) if lsb > 0.05 else (3, 5)
     taps = []
     for k in SLICES:
+        match = re.search(rf"(?im)^xslice{k} (.*) slice$", text)
+        if not match:
+            raise SystemExit(f"cells/blotherm.spice has no comparator {k}")
         pair = []
-        for name in (f"REFP_{side}", f"REFN_{side}"):
-            match = re.search(rf"(?im)^r{name}{k}_wire (\S+) {name}{k} ", text)
-            if not match:
-                raise SystemExit(f"cells/blotherm.spice has no wire to {name}{k}")
-            node = match[1].upper()
+        for node in (match[1].split()[column].upper() for column in columns):
             pair.append({"VREFB": 0, "VREFT": 32}.get(node) if node in ("VREFB", "VREFT") else int(node[3:]))
         taps.append(pair)
     return taps
@@ -79,7 +81,7 @@ def patterns(lsb, after0, after1):
     return rows
 
 
-def kickback_control(rows, vdd, name, probes=()):
+def kickback_control(rows, vdd, name, netlist, probes=()):
     """Hold each pattern's inputs from just after one falling edge to the next, then save the taps and the tree."""
     lines = list(probes)
     for i, k in enumerate(SLICES):
@@ -91,18 +93,20 @@ def kickback_control(rows, vdd, name, probes=()):
                 level = thresholds.COMMON_MODE + sign * levels[i] / 2
                 points += [f"{start:.4e} {level:.6f}", f"{end:.4e} {level:.6f}"]
             lines.append(f"alter @{source}[pwl] = [ {' '.join(points)} ]")
-    nodes = ["v(clk)"] + [f"v(xcore.ck{k})" for k in SLICES]
-    nodes += [f"v(xcore.xslice{k}.{side})" for k in SLICES for side in ("refp", "refn")]
+    # Slice k's latch clock is its branch's, as drawn: the extraction holds no wire resistance
+    names = ["clk"] + [f"branch{(k // 4)}.{k}" for k in SLICES] + [f"xslice{k}.{side}" for k in SLICES for side in ("refp", "refn")]
+    nodes = ["v(clk)"] + [f"v(xcore.branch{k // 4})" for k in SLICES]
+    nodes += [f"v({thresholds.inner(netlist, f'xslice{k}.{side}')})" for k in SLICES for side in ("refp", "refn")]
     stop = FIRST_EDGE + (len(rows) - 1) * PERIOD + 0.2e-9
-    return [".control", "set num_threads=1", *lines, "save " + " ".join(nodes), f"tran 20p {stop:.4e}",
-            f"wrdata {name}.txt " + " ".join(nodes), ".endc", ".end"], [node[2:-1].replace("xcore.", "") for node in nodes]
+    return [".control", "set num_threads=1", *lines, "save " + " ".join(sorted(set(nodes), key=nodes.index)),
+            f"tran 20p {stop:.4e}", f"wrdata {name}.txt " + " ".join(nodes), ".endc", ".end"], names
 
 
 def run_kickback(folder, name, rows, lsb, vdd, header, netlist, probes=()):
     """Run a kickback and clock tree run of the given patterns, and read its kicks and clock delays."""
-    core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), SLICES)
+    core, ports = thresholds.split_core(thresholds.core_text(netlist), SLICES)
     lines, _ = thresholds.circuit(netlist, core, ports, SLICES, lsb, vdd)
-    control, names = kickback_control(rows, vdd, name, probes)
+    control, names = kickback_control(rows, vdd, name, netlist, probes)
     thresholds.run_ngspice(folder, name, "\n".join(["* kickback and clock tree run of the model",
                                                     f'.include "{header}"', thresholds.SOLVER] + lines + control) + "\n")
     return read_blocks(folder, rows, names, vdd, name)
@@ -126,15 +130,15 @@ def read_blocks(folder, rows, names, vdd, name="blocks"):
     pin = measure.crossing(data["time"], data["clk"], vdd / 2, after, True)
     delays = []
     for k in SLICES:
-        leaf = measure.crossing(data["time"], data[f"ck{k}"], vdd / 2, after, True)
+        leaf = measure.crossing(data["time"], data[f"branch{k // 4}.{k}"], vdd / 2, after, True)
         if pin is None or leaf is None:
             raise SystemExit(f"the clock of slice {k} did not rise after {after:.3e} s in the kickback run")
         delays.append(leaf - pin)
     return kick, delays
 
 
-def noise_control(slice_index):
-    output = f"v(xcore.xslice{slice_index}.outp, xcore.xslice{slice_index}.outn)"
+def noise_control(slice_index, netlist):
+    output = f"v({thresholds.inner(netlist, f'xslice{slice_index}.outp')}, {thresholds.inner(netlist, f'xslice{slice_index}.outn')})"
     return [".control", "set num_threads=1", f"noise {output} vp{slice_index} dec 20 {NOISE_START:g} {NOISE_STOP:g} 1",
             "setplot noise1", "let gain = onoise_spectrum[0] / inoise_spectrum[0]", "echo noise_gain $&gain",
             "setplot noise2", "echo noise_output_total $&onoise_total", ".endc", ".end"]
@@ -145,11 +149,11 @@ def preamp_noise(folder, lsb, vdd, header, netlist):
 
     The latch is in reset at the operating point, so its own regeneration noise is not in .noise.
     """
-    core, ports = thresholds.split_core((ROOT / "cells" / "blotherm.spice").read_text(), [NOISE_SLICE])
+    core, ports = thresholds.split_core(thresholds.core_text(netlist), [NOISE_SLICE])
     lines, _ = thresholds.circuit(netlist, core, ports, [NOISE_SLICE], lsb, vdd)
     lines = [line + " ac 1" if line.startswith(f"vp{NOISE_SLICE} ") else line for line in lines]
     text = thresholds.run_ngspice(folder, "noise", "\n".join(["* preamplifier noise of the model", f'.include "{header}"']
-                                                            + lines + noise_control(NOISE_SLICE)) + "\n")
+                                                            + lines + noise_control(NOISE_SLICE, netlist)) + "\n")
     found = {name: float(value) for name, value in re.findall(r"(?m)^(noise_gain|noise_output_total) (\S+)\s*$", text)}
     if sorted(found) != ["noise_gain", "noise_output_total"]:
         raise SystemExit("the noise run printed no gain or total, see noise.log")
@@ -159,9 +163,9 @@ def preamp_noise(folder, lsb, vdd, header, netlist):
     return found["noise_output_total"] / found["noise_gain"], found["noise_gain"]
 
 
-def response_control(slice_index, frequency):
+def response_control(slice_index, frequency, netlist):
     """One .ac point at a low frequency and one at frequency, each echoing the output's gain and phase."""
-    output = f"v(xcore.xslice{slice_index}.outp) - v(xcore.xslice{slice_index}.outn)"
+    output = f"v({thresholds.inner(netlist, f'xslice{slice_index}.outp')}) - v({thresholds.inner(netlist, f'xslice{slice_index}.outn')})"
     control = [".control", "set num_threads=1"]
     for name, point in (("low", RESPONSE_LOW), ("slow", RESPONSE_SLOW), ("high", frequency)):
         control += [f"ac lin 1 {point:.6e} {point:.6e}", f"let response = {output}", "let gain = mag(response)",
@@ -191,7 +195,7 @@ def preamp_response(folder, lsb, vdd, header, netlist, frequency):
     """
     lines = whole_core("* preamplifier response of the model", header, netlist, vdd, lsb,
                        f"dc {thresholds.COMMON_MODE} ac 0.5", f"dc {thresholds.COMMON_MODE} ac 0.5 180")
-    text = thresholds.run_ngspice(folder, "response", "\n".join(lines + response_control(RESPONSE_SLICE, frequency)) + "\n")
+    text = thresholds.run_ngspice(folder, "response", "\n".join(lines + response_control(RESPONSE_SLICE, frequency, netlist)) + "\n")
     names = [f"response_{point}_{value}" for point in ("low", "slow", "high") for value in ("gain", "phase")]
     found = {name: float(value) for name, value in re.findall(r"(?m)^(response_\w+) (\S+)\s*$", text) if name in names}
     if sorted(found) != sorted(names):

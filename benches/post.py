@@ -10,7 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import measure
+from cells.blotherm_core import tapped_nodes  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_EDGE = 10e-9
@@ -101,7 +102,7 @@ def sine_supply(folder, lsb, vdd):
 
 
 def kickback(folder, lsb, vdd):
-    ladder = [f"lad{n}" for n in range(1, 32)]
+    ladder = [f"lad{n}" for n in tapped_nodes()]
     taps = REFERENCES + ladder
     data = measure.read_wrdata(folder / "kickback_taps.txt", taps)
     operating_point = measure.read_wrdata(folder / "kickback_rest.txt", taps)

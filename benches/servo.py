@@ -157,11 +157,11 @@ def servo_cosim(lsb, transitions=TRANSITIONS):
 
 
 def core_includes(netlist):
-    """Includes of the whole core, taking the slice and clock tree from the netlist where they are listed cells."""
-    text = Path(netlist).read_text()
-    lines = [f'.include "{netlist}"']
-    missing = [cell for cell in ("slice", "clock_tree") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
-    lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
+    """Includes of the whole core: the extracted core where the netlist holds it, or else the schematic core on
+    the slice and clock tree of the netlist where they are listed cells."""
+    lines, _ = thresholds.core_includes(netlist, ("slice", "clock_tree"))
+    if thresholds.defines(Path(netlist).read_text(), "blotherm"):
+        return lines
     return lines + [f'.include "{ROOT}/cells/blotherm.spice"']
 
 

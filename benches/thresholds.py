@@ -36,17 +36,65 @@ PRESET_DISTANCE = 2e-3
 SOLVER = ".options klu"
 
 
+def defines(text, cell):
+    """Whether a netlist holds the subcircuit of this cell."""
+    return re.search(rf"(?im)^\.subckt\s+{cell}\s", text) is not None
+
+
+def extracted(text):
+    """Whether a netlist holds the extracted core, which is flat, rather than the schematic core of slice instances."""
+    return defines(text, "blotherm") and not re.search(r"(?im)^xslice\d+ ", text)
+
+
+def core_text(netlist):
+    """The core to split: the extracted core where the netlist holds it, or else the schematic core."""
+    text = Path(netlist).read_text()
+    return text if defines(text, "blotherm") else (ROOT / "cells" / "blotherm.spice").read_text()
+
+
+def core_includes(netlist, cells=("slice", "ladder_segment", "clock_tree")):
+    """Include lines of the netlist and of the schematic cells under the core that it lacks.
+
+    Returns them and whether the slice is schematic. A core in the netlist comes with every cell under it.
+    """
+    text = Path(netlist).read_text()
+    lines = [f'.include "{netlist}"']
+    if defines(text, "blotherm"):
+        return lines, not extracted(text)
+    missing = [cell for cell in cells if not defines(text, cell)]
+    return lines + [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing], "slice" in missing
+
+
+def inner(netlist, path):
+    """Name of a net inside the core instance xcore, given as xslice3.refp: hierarchical in the schematic
+    core, flattened once extracted, where the layout comparison names it xslice3_refp."""
+    return "xcore." + (path.replace(".", "_") if extracted(Path(netlist).read_text()) else path)
+
+
 def split_core(text, slices, keep_others=False):
     """The core subcircuit with its own differential input on each searched comparator.
 
     The other slices stay on the shared input where keep_others is set. Otherwise they are
-    left out and keep only their ladder segments, so the ladder stays whole.
+    left out and keep only their ladder segments, so the ladder stays whole. The text is the
+    schematic core or the extracted one.
     """
     body = re.search(r"(?ms)^\.subckt blotherm (.*?)$(.*?)^\.ends", text)
     if not body:
-        raise SystemExit("cells/blotherm.spice holds no subcircuit blotherm")
+        raise SystemExit("the netlist holds no subcircuit blotherm")
     ports, lines = body[1].split(), body[2].split("\n")
     left_out = [] if keep_others else [k for k in range(1, 16) if k not in slices]
+    if extracted(text):
+        kept = split_extracted(lines, ports, slices, left_out)
+    else:
+        kept = split_schematic(lines, slices, left_out)
+    if left_out:
+        ports = [port for port in ports if not ((rail := re.fullmatch(r"TB?(\d+)", port)) and int(rail[1]) in left_out)]
+    ports += [f"{side}{k}" for k in slices for side in ("VINP", "VINN")]
+    return f".subckt blotherm_split {' '.join(ports)}\n" + "\n".join(kept) + "\n.ends blotherm_split\n", ports
+
+
+def split_schematic(lines, slices, left_out):
+    """The schematic core's lines with the searched slices on their own inputs and the left-out ones reduced to their ladder."""
     kept = []
     for line in lines:
         match = re.match(r"(?i)x(slice(\d+)) (VINP) (VINN) (.*) slice$", line)
@@ -59,10 +107,56 @@ def split_core(text, slices, keep_others=False):
         elif (wire := re.match(r"(?i)[rc]\w*?[a-z](\d+)_wire ", line)) and int(wire[1]) in left_out:
             continue
         kept.append(line)
-    if left_out:
-        ports = [port for port in ports if not ((rail := re.fullmatch(r"TB?(\d+)", port)) and int(rail[1]) in left_out)]
-    ports += [f"{side}{k}" for k in slices for side in ("VINP", "VINN")]
-    return f".subckt blotherm_split {' '.join(ports)}\n" + "\n".join(kept) + "\n.ends blotherm_split\n", ports
+    return kept
+
+
+def split_extracted(lines, ports, slices, left_out):
+    """The extracted core's lines with the searched slices on their own inputs and the left-out ones reduced to their ladder.
+
+    A device belongs to slice k where one of its nets is inside that slice (xslicek_...). The searched
+    slices' input gates move to their own inputs; the input lines' wiring stays on the shared input.
+    A left-out slice loses every device of its own, so only its ladder resistors stay; a wire capacitance
+    to one of its nets is kept to ground, so that the kept nets see the capacitance that they had.
+    """
+    def owner(net):
+        match = re.match(r"(?i)xslice(\d+)_", net)
+        return int(match[1]) if match else None
+
+    devices, capacitors, others = [], [], []
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0][0] in "Xx":
+            model = next(i for i, field in enumerate(fields) if field.startswith("sky130_"))
+            devices.append([fields[0], fields[1:model], fields[model:]])
+        elif fields[0][0] in "Cc":
+            capacitors.append(fields)
+        else:
+            others.append(line)
+
+    kept_devices, moved = [], set()
+    for name, nets, rest in devices:
+        slices_of = {owner(net) for net in nets} - {None}
+        if slices_of & set(left_out):
+            continue
+        for k in slices_of & set(slices):
+            for side in ("VINP", "VINN"):
+                if side in nets:
+                    nets = [f"{side}{k}" if net == side else net for net in nets]
+                    moved.add(k)
+        kept_devices.append([name, nets, rest])
+    if sorted(moved) != sorted(slices):
+        raise SystemExit(f"the extracted core has no input devices of slices {sorted(set(slices) - moved)}")
+
+    nets = {net for _, device_nets, _ in kept_devices for net in device_nets}
+    nets |= {port for port in ports if not ((rail := re.fullmatch(r"TB?(\d+)", port)) and int(rail[1]) in left_out)}
+    kept = others + [" ".join([name, *device_nets, *rest]) for name, device_nets, rest in kept_devices]
+    for name, first, second, *value in capacitors:
+        first, second = (net if net in nets else "VSS" for net in (first, second))
+        if first != second:
+            kept.append(" ".join([name, first, second, *value]))
+    return kept
 
 
 def sources(vdd, lsb):
@@ -85,14 +179,11 @@ def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
     The shared input, which the other slices see, sits at a differential level of unused.
     Returns the deck lines and whether the slice schematic had to be included.
     """
-    text = Path(netlist).read_text()
     nodes = {port: port.lower() for port in ports}
     nodes.update({"VDD": "vdd", "VSS": "0", "VINP": "vin_unused_p", "VINN": "vin_unused_n"})
-    lines = [f'.include "{netlist}"']
 
-    # Take the slice, ladder segment and clock tree from the netlist where they are listed cells
-    missing = [cell for cell in ("slice", "ladder_segment", "clock_tree") if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
-    lines += [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing]
+    # The extracted core, or the slice, ladder segment and clock tree from the netlist where they are listed cells
+    lines, schematic = core_includes(netlist)
     lines += [core] + sources(vdd, lsb) + [
         f"vin_unused_p vin_unused_p 0 {COMMON_MODE + unused / 2}", f"vin_unused_n vin_unused_n 0 {COMMON_MODE - unused / 2}",
     ]
@@ -104,7 +195,7 @@ def circuit(netlist, core, ports, slices, lsb, vdd, unused=0.0):
     # Load every rail with the encoder's pins
     load = encoder_input()
     lines += [f"c{port.lower()}_encoder {port.lower()} 0 {load}" for port in ports if re.fullmatch(r"TB?\d+", port)]
-    return lines, "slice" in missing
+    return lines, schematic
 
 
 def bisection_step(index, near, preset0="first", preset1="second"):
@@ -207,8 +298,8 @@ def search(slices, lsb, keep_others=False, unused=0.0, strict=True, steps=STEPS,
     header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Build the split core from the committed tap map
-    core, ports = split_core((ROOT / "cells" / "blotherm.spice").read_text(), slices, keep_others)
+    # Split the extracted core, or the schematic one with its committed tap map
+    core, ports = split_core(core_text(netlist), slices, keep_others)
     lines, schematic = circuit(netlist, core, ports, slices, lsb, vdd, unused)
     print(f"searching {len(slices)} thresholds after each previous decision, {steps} steps, "
           f"slice {'schematic' if schematic else 'from the netlist'}", flush=True)

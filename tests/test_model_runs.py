@@ -13,7 +13,7 @@ AFTER1 = [(k - 8) * LSB + 1e-3 for k in range(1, 16)]
 
 def test_every_pattern_is_applied_inside_the_control_section():
     rows = model_runs.patterns(LSB, AFTER0, AFTER1)
-    control, _ = model_runs.kickback_control(rows, 1.8, "blocks", ["echo probe"])
+    control, _ = model_runs.kickback_control(rows, 1.8, "blocks", model_runs.ROOT / "cells" / "blotherm.spice", ["echo probe"])
     assert control[:3] == [".control", "set num_threads=1", "echo probe"]
     alters = [line for line in control if line.startswith("alter @")]
     assert len(alters) == 30

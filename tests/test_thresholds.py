@@ -9,25 +9,24 @@ from benches import latency, metastability, thresholds
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = (ROOT / "cells" / "blotherm.spice").read_text()
-TAPS = ("refp_wide", "refp_narrow", "refn_wide", "refn_narrow")
 
 
 def slice_lines(core):
     return {int(match[1]): match[0] for match in re.finditer(r"(?m)^xslice(\d+) .*$", core)}
 
 
-def wire_slices(core):
-    return {int(match[1]) for match in re.finditer(r"(?im)^r\w*?[a-z](\d+)_wire ", core)}
+EXTRACTED = (ROOT / "tests" / "cases" / "extracted_core.spice").read_text()
 
 
-# Split core
+def devices(core):
+    return {fields[0]: fields for fields in (line.split() for line in core.split("\n")) if fields and fields[0][0] in "XC"}
+
+
+# Split core, schematic
 
 @pytest.mark.parametrize("k", range(1, 16))
-def test_one_searched_slice_keeps_its_own_wires_and_input(k):
+def test_one_searched_slice_keeps_its_own_input(k):
     core, ports = thresholds.split_core(CORE, [k])
-    assert wire_slices(core) == {k}
-    for tap in TAPS:
-        assert re.search(rf"(?im)^r{tap}{k}_wire ", core)
     assert set(slice_lines(core)) == {0, k}
     assert f"VINP{k} VINN{k}" in slice_lines(core)[k]
     assert ports[-2:] == [f"VINP{k}", f"VINN{k}"]
@@ -46,8 +45,55 @@ def test_kept_slices_stay_on_the_shared_input():
     lines = slice_lines(core)
     assert set(lines) == set(range(16))
     assert "VINP VINN" in lines[2] and "VINP8 VINN8" in lines[8]
-    assert wire_slices(core) == set(range(1, 16))
     assert ports[-6:] == ["VINP1", "VINN1", "VINP8", "VINN8", "VINP15", "VINN15"]
+
+
+def test_the_schematic_core_is_not_taken_for_the_extracted_one():
+    assert not thresholds.extracted(CORE)
+    assert thresholds.extracted(EXTRACTED)
+
+
+# Split core, extracted
+
+def test_the_searched_slice_of_the_extracted_core_takes_its_own_input():
+    core, ports = thresholds.split_core(EXTRACTED, [1])
+    found = devices(core)
+    assert found["X0"][2] == "VINP1" and found["X1"][2] == "VINN1"
+    assert ports[-2:] == ["VINP1", "VINN1"]
+    # the input line's wiring stays on the shared input
+    assert found["C0"][1:3] == ["VINP", "xslice1_outn"] and found["C4"][1] == "VINP"
+
+
+def test_a_left_out_slice_of_the_extracted_core_keeps_only_its_ladder():
+    core, ports = thresholds.split_core(EXTRACTED, [1])
+    found = devices(core)
+    assert not {"X4", "X5", "X6"} & set(found)
+    assert {"X7", "X8"} <= set(found)
+    # a capacitance to a net of the left-out slice stays on the kept net, to ground
+    assert found["C1"][1:3] == ["VSS", "lad4"]
+    assert "C2" not in found and "C3" not in found
+    assert "T2" not in ports and "TB2" not in ports and "T1" in ports
+
+
+def test_kept_slices_of_the_extracted_core_stay_whole():
+    core, ports = thresholds.split_core(EXTRACTED, [2], keep_others=True)
+    found = devices(core)
+    assert found["X0"][2] == "VINP" and found["X4"][2] == "VINP2"
+    assert "C2" in found and "T1" in ports and "T2" in ports
+
+
+def test_an_extracted_core_without_the_searched_input_devices_fails():
+    text = EXTRACTED.replace("X0 xslice1_outn VINP", "X0 xslice1_outn VSS").replace("X1 xslice1_xpre_tail2 VINN", "X1 xslice1_xpre_tail2 VSS")
+    with pytest.raises(SystemExit):
+        thresholds.split_core(text, [1])
+
+
+def test_probes_inside_the_core_follow_its_form(tmp_path):
+    schematic, flat = tmp_path / "schematic.spice", tmp_path / "flat.spice"
+    schematic.write_text(CORE)
+    flat.write_text(EXTRACTED)
+    assert thresholds.inner(schematic, "xslice3.refp") == "xcore.xslice3.refp"
+    assert thresholds.inner(flat, "xslice3.refp") == "xcore.xslice3_refp"
 
 
 def test_a_core_without_the_subcircuit_fails():

@@ -1,5 +1,6 @@
-Clock tree insertion delay and skew with the latch loads
+Clock tree insertion delay and skew with the latch loads, on the wire loads estimated before the core was drawn
 .include ../quantizer.spice
+.include clock_tree_estimate.spice
 
 * each leaf drives a StrongARM behind its own preamplifier, 18.75 mV from threshold
 * The preamplifiers set the latch inputs to their real common mode at every corner.
@@ -21,7 +22,7 @@ vinn inn 0 {common - input/2}
 vref ref 0 {common}
 
 * tree and latches
-xtree clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdd 0 clock_tree
+xtree clk ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdd 0 clock_tree_estimate
 xpre0 inp inn ref ref outp0 outn0 nbias vdd 0 preamp
 xlatch0 outp0 outn0 ck0 q0 qb0 vdd 0 strongarm
 xpre1 inp inn ref ref outp1 outn1 nbias vdd 0 preamp
