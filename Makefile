@@ -77,13 +77,18 @@ sine: setup all layout
 	$(PYTHON) benches/plot_sine.py build/signoff/blotherm.sim.sine/spec/sine doc/sine_tt.png
 
 # Design review runs, outside sign-off
-review: all
+review: all layout
 	signoff sim $(CONFIG) mux_resistance --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) mux_resistance --corner ff_hot --at vdd=1.62
 	signoff sim $(CONFIG) preamp_ac --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) slice_headroom --corner tt,ss_cold --schematic
 	signoff sim $(CONFIG) clock_skew --corner tt,ss_cold,ff_hot -j 2
 	signoff sim $(CONFIG) clock_skew --corner tt --samples 30 -j 2 --out build/signoff/blotherm.sim.clock_skew_mismatch
+	signoff sim $(CONFIG) clock_skew_core --corner tt,ss_cold -j 2
+	signoff sim $(CONFIG) input_cap --corner tt
+	signoff sim $(CONFIG) input_cap --corner tt --schematic --out build/signoff/blotherm.sim.input_cap_schematic
+	signoff extract signoff/core.toml blotherm
+	$(PYTHON) layout/coupling.py --core build/extracted/blotherm.spice
 	$(PYTHON) benches/review/encoder_charge.py probes
 	signoff sim $(CONFIG) power_encoder_nets --corner tt --at fullscale=1.2
 	signoff sim $(CONFIG) power_no_encoder --corner tt --at fullscale=1.2
@@ -93,7 +98,7 @@ review: all
 
 # The shortest bench of each block at the crossings of the specification's ranges, outside CI
 # The latency bench gives the latch time constant of the latch_tau row too.
-crossings: all
+crossings: all layout
 	signoff sim $(CROSSINGS) mux_resistance --corner $(CROSSING_CORNERS) -j 2
 	signoff sim $(CROSSINGS) preamp_ac --corner $(CROSSING_CORNERS) -j 2
 	signoff sim $(CROSSINGS) clock_skew --corner $(CROSSING_CORNERS) -j 2

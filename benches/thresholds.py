@@ -110,13 +110,18 @@ def split_schematic(lines, slices, left_out):
     return kept
 
 
+SUPPLIES = {"VDD", "VSS"}
+
+
 def split_extracted(lines, ports, slices, left_out):
     """The extracted core's lines with the searched slices on their own inputs and the left-out ones reduced to their ladder.
 
     A device belongs to slice k where one of its nets is inside that slice (xslicek_...). The searched
     slices' input gates move to their own inputs; the input lines' wiring stays on the shared input.
     A left-out slice loses every device of its own, so only its ladder resistors stay; a wire capacitance
-    to one of its nets is kept to ground, so that the kept nets see the capacitance that they had.
+    to one of its nets is kept to ground, so that the kept nets see the capacitance that they had. Where a
+    slice is left out, devices and capacitances on VDD and VSS alone are left out too: the decks that split
+    the core hold both supplies on ideal sources.
     """
     def owner(net):
         match = re.match(r"(?i)xslice(\d+)_", net)
@@ -138,7 +143,10 @@ def split_extracted(lines, ports, slices, left_out):
     kept_devices, moved = [], set()
     for name, nets, rest in devices:
         slices_of = {owner(net) for net in nets} - {None}
-        if slices_of & set(left_out):
+        # The decoupling gates and the tied dummies sit on the supplies alone, which the search decks drive
+        # from ideal sources, so they move no node there. They stay where no slice is left out, so that such
+        # a deck draws the same mismatch, device by device, as the whole core does.
+        if slices_of & set(left_out) or (left_out and set(nets) <= SUPPLIES):
             continue
         for k in slices_of & set(slices):
             for side in ("VINP", "VINN"):
@@ -154,7 +162,7 @@ def split_extracted(lines, ports, slices, left_out):
     kept = others + [" ".join([name, *device_nets, *rest]) for name, device_nets, rest in kept_devices]
     for name, first, second, *value in capacitors:
         first, second = (net if net in nets else "VSS" for net in (first, second))
-        if first != second:
+        if first != second and not (left_out and {first, second} <= SUPPLIES):
             kept.append(" ".join([name, first, second, *value]))
     return kept
 

@@ -257,6 +257,63 @@ figure comes from the schematic or from the extracted slice.
        Without the decoupling the row gives 1 LSB with 30 samples off, and the supply rings near 1.5 GHz
        from 1.534 to 1.755 V. The rails still move together by up to 106 mV against the bench's ground.
 
+Drawn core: estimates beside the extracted figures
+--------------------------------------------------
+
+``layout/core.tcl`` draws the whole core, 156.0 by 969.0 um (151160 um2). From left to right: a channel of
+65 metal3 tap tracks, one for each range mux input and one for the dummy's inputs, all 0.3 um wide at a
+0.8 um pitch, the shortest nearest the slices; the clock zone with the H-tree on metal4 and its five
+inverters; the column of 16 slices, the dummy at the bottom on ladder node 0 and a guard row above
+comparator 15 (the lines run on, with a VSS plate where the next slice's reference capacitors would be and a
+dummy ladder resistor tied to VSS); and four columns of eight 100 by 4 um decoupling gates. The slices stand
+1 um apart, which lets the dummy's input lines stop short of comparator 1's. VINP and VINN come in on metal5
+at the middle of the column and drop onto the slices' lines beside the NBIAS line. Supply straps on metal5
+cross the core at every gap, VSS and VDD in turn, except the middle one, which the inputs take. The bias
+master and its MIM capacitor and the RANGE inverter sit under the dummy. ``signoff run signoff/core.toml``
+passes DRC in KLayout and Magic with no error and matches LVS (798 devices, 310 nets); the extraction is
+capacitance only, so no wire resistance is in any figure below.
+
+The estimates are the wire loads that ``cells/blotherm.spice`` and ``cells/clock_tree.spice`` held before the
+core was drawn (the tree's are kept in ``benches/review/clock_tree_estimate.spice``). The extracted
+capacitances come from ``layout/coupling.py --core`` on the core extracted from commit 975d3c2, each the sum
+of all wiring capacitance of a net, and the simulated figures from ``make review`` runs on that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Figure
+     - Estimate
+     - Drawn and extracted
+   * - Clock skew between the latch clocks, tt
+     - 0 ps (insertion 0.114 ns, ``clock_skew``)
+     - 0.07 ps between the four branches (insertion 0.166 ns, ``clock_skew_core``)
+   * - Clock skew between the latch clocks, ss_cold
+     - 0 ps (insertion 0.148 ns)
+     - 0.10 ps between the four branches (insertion 0.219 ns)
+   * - Wiring on each branch's four latch clocks
+     - 24 fF (four leaf wires of 6 fF)
+     - 66.0 to 66.2 fF
+   * - Tap wires
+     - 8 fF and 89 ohm each
+     - 25 to 92 fF per wire, counting each tapped node's wiring shared among its wires: 92 fF at LAD30
+       and 77 to 85 fF at LAD2 to LAD6, whose wires run the length of the column; 64.8 fF between LAD2's
+       and LAD30's longest wires, which run side by side
+   * - Input wiring, each side
+     - 40 fF
+     - 309.2 fF (VINP), 313.9 fF (VINN)
+   * - Input capacitance at 117.5 MHz, clock low, tt
+     - 594.5 fF of devices on each side (schematic, ``input_cap --schematic``) plus 40 fF of wire
+     - 900.4 fF (VINP), 899.2 fF (VINN), ``input_cap``, within the plan's 1.2 pF a side
+
+In every slice the clock pin is reached along the same lengths of each level of the tree, so within a group
+of four the latch clocks are one net, and the extraction, which holds no wire resistance, cannot resolve a
+skew there. Across groups the four branches differ by 0.1 ps at most. The input wiring is about eight times
+the estimate: each input line runs 912 um between two VSS lines 0.2 um away. It adds about 0.3 pF to each
+side, and the input load stays under the 1.2 pF that the plan allows for a 0.4% loss of amplitude through the
+100 ohm source. The tap wires carry three to eleven times their estimate, which adds capacitance on the
+ladder's side of the range muxes, where the kick arrives only through the muxes' resistance.
+
 Crossings of the specification's ranges
 ---------------------------------------
 

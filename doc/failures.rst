@@ -276,3 +276,31 @@ copies the deck into its own run folder, where that name resolves to no file. It
 because the stimulus lines that it looked for in the deck had moved too. Found by reading the change, not
 by a run. The bench now includes the stimulus by its path in ``benches/``, and the test requires that no
 relative include is left (commit de2c02e). The review run itself has not been run again since.
+
+Untapped ladder nodes have no name in the extracted core
+--------------------------------------------------------
+
+The first kickback run on the drawn and extracted core (``signoff sim signoff/core.toml kickback``, tt, on the
+layout as first drawn, before commit 1540a37) stopped with "no such vector xcore.lad1". The layout
+comparison merges resistors in series, so the eight ladder nodes that only join the two segments of one slice
+(1, 3, 5, 7, 25, 27, 29 and 31) keep Magic's own names once extracted. Labels on them in the layout did not
+help, because the sign-off names nets after the match. No range mux and no input takes those nodes, so the
+kickback bench now reads the 23 tapped nodes (``tapped_nodes`` in ``cells/blotherm_core.py``), which gave
+0.0483 LSB at tt on the 0.6 V range.
+
+Decoupling rows joined to VSS only through the substrate
+-------------------------------------------------------
+
+LVS of the core as first drawn, before commit 1540a37, refused two of the 32 decoupling gates: their channel and ring reached VSS only
+through the substrate. The rings' metal1 stopped at each cell's end, so only the cells that a VSS strap
+crossed were joined in metal. Each ring side now runs on in metal1 from cell to cell, the whole height of its
+column, and LVS matches.
+
+Metal1 and metal3 below their minimum area in the core
+------------------------------------------------------
+
+The core as first drawn, before commit 1540a37, had 22 metal1 and 105 metal3 minimum-area errors in KLayout's deck (66 and 315 in
+Magic's). The clock tree's inverters left the gate contacts on the far side of each device alone, each
+0.29 by 0.23 um, and every via stack up to the supply straps landed on metal3 only as large as its vias. The
+far gate contacts are now joined by a bar of their own, and every stack carries a 0.52 um square of metal3;
+both checks then pass with no error.

@@ -337,7 +337,7 @@ proc inverter_y {s} {
 
 # Root at the middle of the column, fed on metal5 from the left edge
 set root_feed [centre 0 16]
-lassign [inverter [inverter_y 7] 3 2 6 2] in_x in_y out_x out_y
+lassign [inverter [inverter_y 7] 4 2 8 2] in_x in_y out_x out_y
 vwire metal3 $out_x [expr {$out_y - 0.2}] [expr {$root_feed + 0.2}] 0.4
 level $trunk1_x [centre 0 8] [centre 8 8] $out_x $root_feed
 set clk_y [expr {[slice_y 7] + 44.0}]
@@ -354,7 +354,7 @@ foreach half_index {0 1} {
     level $trunk2_x [centre $first 4] [centre [expr {$first + 4}] 4] $trunk1_x $y
 }
 for {set g 0} {$g < 4} {incr g} {
-    lassign [inverter [inverter_y [expr {4 * $g + 1}]] 4 2 8 2] in_x in_y out_x out_y
+    lassign [inverter [inverter_y [expr {4 * $g + 1}]] 6 2 12 2] in_x in_y out_x out_y
     set feed [centre [expr {4 * $g}] 4]
     hwire metal3 $feed [expr {$trunk2_x - 0.2}] [expr {$in_x + 0.2}] 0.4
     via34 $trunk2_x $feed

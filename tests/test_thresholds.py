@@ -75,6 +75,14 @@ def test_a_left_out_slice_of_the_extracted_core_keeps_only_its_ladder():
     assert "T2" not in ports and "TB2" not in ports and "T1" in ports
 
 
+def test_supply_devices_leave_only_with_a_left_out_slice():
+    text = EXTRACTED.replace(".ends", "X9 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=4\nC5 VDD VSS 1e-12\n.ends")
+    reduced = devices(thresholds.split_core(text, [1])[0])
+    assert "X9" not in reduced and "C5" not in reduced
+    whole = devices(thresholds.split_core(text, [1], keep_others=True)[0])
+    assert "X9" in whole and "C5" in whole
+
+
 def test_kept_slices_of_the_extracted_core_stay_whole():
     core, ports = thresholds.split_core(EXTRACTED, [2], keep_others=True)
     found = devices(core)

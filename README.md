@@ -19,16 +19,28 @@ decouples its supply with 100 pF of thin-oxide gates, so that it converts throug
 
 ```
 VINP,VINN --100R--> 16 slices: range mux -> preamp -> StrongARM -> buffers -> rail drivers -> T[15:1], TB[15:1]
-VREFT -- ladder, 32 x 202R -- VREFB            (taps to the range muxes)
-CLK -> root inverter -> 4 branch inverters -> 16 latch clocks
+VREFT -- ladder, 32 x 202R -- VREFB            (65 tap tracks to the range muxes)
+CLK -> root inverter -> trunk -> 4 branch inverters -> leaf wires -> 16 latch clocks   (H-tree)
 IBIAS -> bias master -> NBIAS (MIM decoupled) -> 32 preamp tails
+VDD, VSS -> metal5 straps at every gap, 100 pF of gate decoupling
 T, TB -> encoder (maj3, thermometer to binary) -> D[3:0] -> feedback DAC
 ```
 
+The quantizer core is drawn whole by `layout/core.tcl`, 156.0 by 969.0 um, and every bench that holds
+comparator slices simulates it extracted. From left to right: 65 metal3 tap tracks, one for each range mux
+input and one for the dummy's inputs, all of one width and pitch; the clock zone with an H-tree on metal4,
+whose root sits at the middle of the column and whose every latch clock sees the same length of each level;
+the column of 16 slices, the dummy at the bottom on ladder node 0 and a guard row above comparator 15; and
+four columns of decoupling gates. VINP and VINN enter at the middle of the column on metal5, and metal5
+straps carry VDD and VSS across the core at every gap between slices. The bias master with its MIM
+capacitor and the RANGE inverter sit under the dummy. The encoder, outside the core, faces its right edge.
+
+![The drawn quantizer core, 156 by 969 um: tap tracks (cyan, left), clock tree, slices, decoupling (right), metal5 straps (yellow)](doc/core_layout.png)
+
 The comparator slice is drawn by `layout/slice.tcl` with Magic's sky130 device generators: 56.7 by 56.0 um,
-ladder in at the bottom edge and out at the top, so that 16 slices abut in a column. The preamplifier's four
-input devices are fingers in a common-centroid row with dummies at both ends, the tails and the loads sit
-side by side with dummies, and the latch is drawn mirror-symmetric under the preamplifier.
+ladder in at the bottom edge and out at the top. The preamplifier's four input devices are fingers in a
+common-centroid row with dummies at both ends, the tails and the loads sit side by side with dummies, and
+the latch is drawn mirror-symmetric under the preamplifier.
 
 ![The drawn comparator slice](doc/slice_layout.png)
 
@@ -44,6 +56,21 @@ side by side with dummies, and the latch is drawn mirror-symmetric under the pre
 | CLK | input | CMOS, 250 MHz | rising edge samples, high phase evaluates, low phase resets |
 | T[15:1], TB[15:1] | output of the core | CMOS | thermometer code on both rails, into the encoder |
 | D[3:0] | output | CMOS, 20 fF each | offset binary, 0 to 15, code 8 for a small positive input |
+
+Pin map of the drawn core (cell `blotherm` in `build/layout/blotherm.gds`, 156.0 by 969.0 um, origin at its
+lower left corner). Every pin is labelled on metal in the top cell at an edge of the macro:
+
+| Pin | Edge | Metal | Place, um |
+|---|---|---|---|
+| VSS | left, and along the whole width | metal5, 1.6 um straps | y = 35.5 + 114 n for n = 0 to 8, except 491.5 |
+| VDD | left, and along the whole width | metal5, 1.6 um straps | y = 92.5 + 114 n for n = 0 to 7 |
+| VINP, VINN | left | metal5, 1.6 um | y = 489.8, 493.2, side by side at the middle of the column |
+| CLK | left | metal5, 1.6 um | y = 479.0 |
+| VREFT | left | metal2 | y = 955.0 |
+| VREFB | bottom | metal1, 2 um | x = 74.8 |
+| RANGE | bottom | metal3 | x = 60.36 |
+| IBIAS | bottom | metal1 | x = 96.5 |
+| T[k], TB[k], k = 1 to 15 | right, facing the encoder | metal3 | y = 67.6 + 57 k and 69.5 + 57 k, in order from T1 at the bottom |
 
 ## Results
 
