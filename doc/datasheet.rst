@@ -27,7 +27,7 @@ Block diagram
                         │
                  preamplifier, two 40 uA pairs, gain 4
                         │
-        CLK ─> root inverter ─> 4 branch inverters ─> StrongARM latch
+        CLK ─> root inverter ─> H-tree, 4 branch inverters ─> StrongARM latch
                         │
                  buffers and push-pull rail drivers ─> T[k], TB[k]
                         │
@@ -105,15 +105,16 @@ with a fixed seed.
 Performance
 -----------
 
-Every figure below comes from the clean-clone ``.ci/run`` of commit 1243e64: its ``signoff run
+Every figure below comes from the clean-clone ``.ci/run`` of commit 9b55c05: its ``signoff run
 signoff/blotherm.toml`` ended in SIGNOFF OPEN with the hysteresis row as its only miss and its three planted
-faults caught, and its ``signoff run signoff/slice.toml``, which gives the drawn slice's own offset row,
-ended in SIGNOFF PASS. Every bench that holds comparator slices simulates the slice extracted from
-``layout/slice.tcl`` in the same run (capacitance only). The clock tree, the wires between slices, the supply
-decoupling and the encoder are simulated from their netlists. The encoder runs through d_cosim with
-Verilator and is timed by OpenSTA on its routed netlist, except in the power and metastability benches,
-which simulate its kit cells. A column headed "least to greatest" spans the three corners and both ranges,
-or the mismatch samples where a row has them.
+faults caught, its ``signoff run signoff/core.toml`` (the drawn core's DRC, LVS and ladder settling, with the
+open clock leaf caught) in SIGNOFF PASS, and its ``signoff run signoff/slice.toml``, which gives the drawn
+slice's own offset row, in SIGNOFF PASS. Every bench that holds comparator slices simulates the whole core
+extracted from ``layout/core.tcl`` in the same run (capacitance only): the slices, the clock tree, the tap,
+input and clock wires, the bias master, the RANGE inverter and the supply decoupling as drawn. The encoder
+runs through d_cosim with Verilator and is timed by OpenSTA on its routed netlist, except in the power and
+metastability benches, which simulate its kit cells. A column headed "least to greatest" spans the three
+corners and both ranges, or the mismatch samples where a row has them.
 
 .. list-table::
    :header-rows: 1
@@ -126,73 +127,78 @@ or the mismatch samples where a row has them.
      - Source
    * - Latency at 8 mV overdrive, CLK to D (rails plus routed encoder)
      - at most 2.0 ns
-     - 0.954 ns
-     - 0.689 ns (ff_hot) to 1.704 ns (ss_cold)
-     - extracted slice
+     - 0.965 ns
+     - 0.694 ns (ff_hot) to 1.714 ns (ss_cold)
+     - extracted core
    * - Latch regeneration time constant (project row)
      - at most 40 ps
-     - 22.8 ps
-     - 21.8 ps (tt, 0.6 V) to 34.7 ps (ss_cold)
-     - extracted slice
+     - 22.3 ps
+     - 19.7 ps (ff_hot) to 39.47 ps (ss_cold, 1.2 V), comparator 15
+     - extracted core
    * - Code error, -0.5 dBFS 117.5 MHz sine, 100 samples
      - at most 1 LSB
      - 1 LSB
      - 1 LSB at every corner and range
-     - extracted slice
+     - extracted core
    * - Code error on the sine with VDD and VSS each through 1 nH and 0.5 ohm (project row)
      - at most 1 LSB
      - not run
      - 1 LSB at ss_cold, 1.2 V range
-     - extracted slice
+     - extracted core
    * - Code error, slow full-scale ramp
      - at most 1 LSB
      - 0 LSB
      - 0 LSB at every corner and range
-     - extracted slice
+     - extracted core
    * - Rails not at the input's decision, 9 LSB square input, 12 edges (project row)
      - none
      - 0
      - 0 at every corner and range
-     - extracted slice
+     - extracted core
    * - DNL, 0.6 V range, 16 mismatch samples
      - at most 0.5 LSB
-     - 0.378 LSB (worst sample)
-     - 0.149 to 0.378 LSB over samples
-     - extracted slice
+     - 0.325 LSB (worst sample)
+     - 0.135 to 0.325 LSB over samples
+     - extracted core
    * - INL, 0.6 V range, 16 mismatch samples
      - at most 0.5 LSB
-     - 0.353 LSB (worst sample)
-     - 0.139 to 0.353 LSB over samples
-     - extracted slice
+     - 0.380 LSB (worst sample)
+     - 0.106 to 0.380 LSB over samples
+     - extracted core
    * - DNL stretch goal
      - at most 0.25 LSB
-     - 0.378 LSB, missed
+     - 0.325 LSB, missed
      - 5 of 16 samples above 0.25 LSB
-     - extracted slice
+     - extracted core
    * - Offset sigma, slice 1, 30 mismatch samples
      - at most 4.4 mV
-     - 3.41 mV
+     - 3.46 mV
      - tt only
-     - extracted slice
+     - extracted core
    * - Offset sigma of the drawn slice alone, 30 mismatch samples
      - at most 4.4 mV
-     - 3.41 mV
+     - 3.15 mV
      - tt only
      - extracted slice
    * - Reference and ladder taps from rest before the next edge
      - at most 0.1 LSB
-     - 0.052 LSB
-     - 0.023 LSB (ff_hot, 1.2 V) to 0.080 LSB (ss_cold, 0.6 V)
-     - extracted slice
+     - 0.048 LSB
+     - 0.023 LSB (ff_hot, 1.2 V) to 0.070 LSB (ss_cold, 0.6 V)
+     - extracted core
+   * - The same on the drawn core's own sign-off, ``signoff/core.toml``
+     - at most 0.1 LSB
+     - 0.048 LSB
+     - 0.023 LSB (ff_hot, 1.2 V) to 0.070 LSB (ss_cold, 0.6 V)
+     - extracted core
    * - Threshold shift with the previous sample 2 mV, 0.5, 2 and 7 LSB away (project row)
      - at most 0.05 LSB
-     - 0.265 LSB, missed
-     - 0.139 LSB (ff_hot) to 0.377 LSB (ss_cold), missed
-     - extracted slice
+     - 0.241 LSB, missed
+     - 0.123 LSB (ff_hot) to 0.350 LSB (ss_cold), missed
+     - extracted core
    * - SNDR, 0.6 V range, -0.5 dBFS, 2039 cycles in 4096 samples
      - at least 24 dB
-     - 25.16 dB (worst sample)
-     - 25.16 to 25.84 dB over samples
+     - 25.15 dB (worst sample)
+     - 25.15 to 25.85 dB over samples
      - model
    * - SNDR without mismatch (project row)
      - at least 24 dB
@@ -201,34 +207,34 @@ or the mismatch samples where a row has them.
      - model
    * - SNDR stretch goal
      - at least 25 dB
-     - 25.16 dB, met
+     - 25.15 dB, met
      - as above
      - model
    * - Model against the whole circuit's transitions
      - at most 0.15 LSB
-     - 0.0095 LSB (1.2 V), 0.018 LSB (0.6 V)
+     - 0.0095 LSB (1.2 V), 0.020 LSB (0.6 V)
      - tt only
-     - model and extracted slice
+     - model and extracted core
    * - Model against the whole circuit's transitions, 2 mismatch samples (project row)
      - at most 0.15 LSB
-     - 0.015 and 0.020 LSB
+     - 0.019 and 0.020 LSB
      - tt only, 0.6 V range
-     - model and extracted slice
+     - model and extracted core
    * - Power, 250 MS/s, 1.2 V range, ladder current included
      - at most 8 mW
-     - 5.00 mW
+     - 5.13 mW
      - tt only
-     - extracted slice
+     - extracted core
    * - Codes more than 1 LSB off, 1 mV to 1 uV from a threshold, slices 4, 8 and 12 (project rows)
      - none
      - not run
      - 0 at ss_cold
-     - extracted slice
+     - extracted core
    * - Sampling edges after a RANGE change (project row)
      - at most 10
      - not run
      - 10 at ss_cold, at the limit
-     - extracted slice
+     - extracted core
    * - Encoder testbench failures
      - none
      - 0 in 41472 cases
@@ -254,6 +260,16 @@ or the mismatch samples where a row has them.
      - 1.994 ns
      - at ff_n40C_1v95
      - routed encoder
+   * - DRC errors of the drawn core, KLayout and Magic
+     - none
+     - 0
+     - layout only
+     - drawn core
+   * - LVS of the drawn core
+     - match
+     - 798 devices and 310 nets matched
+     - layout only
+     - drawn core
 
 The sine row allows 1 LSB, and every corner uses it. The miss is a sample within a fraction of an LSB of a
 threshold, where the slice's aperture, the preamplifier's pole and the threshold's memory of the previous
@@ -264,8 +280,9 @@ Latency
 
 The latency is the delay from the 50% point of CLK at the pin to both SR rails, at 8 mV beyond the
 slice's own threshold, plus the routed encoder's OpenSTA delay at the same corner into 20 fF, driven by the
-rails' measured slew. At ss_cold the rails take 0.679 ns and the encoder 1.025 ns, which is above the
-encoder's 0.90 ns share of the plan, while the total keeps 0.296 ns of the 2.0 ns.
+rails' measured slew. At ss_cold the rails take 0.693 ns and the encoder 1.021 ns, which is above the
+encoder's 0.90 ns share of the plan, while the total keeps 0.286 ns of the 2.0 ns (CI run of commit 9b55c05,
+extracted core).
 
 .. image:: latency.png
 
@@ -276,11 +293,11 @@ decided after about ``t(1 mV) + tau ln(1 mV / ΔV)``.
 Metastability
 -------------
 
-At ss_cold the encoder needs 1.025 ns, so the rails must settle 0.975 ns after the sampling edge for D to
-be final at 2.0 ns. The slowest slice reaches its rails in 0.755 ns at 1 mV with tau of 34.7 ps, so an
-input within about 2 uV of a threshold leaves the slice undecided when the encoder must start. For an
-input spread evenly over the 0.6 V range, that happens in about 0.9 of every 10000 samples (half that on
-the 1.2 V range). The encoder then reads the slice as either decision, so the code is k - 1 or k, which is
+At ss_cold the encoder needs 1.021 ns, so the rails must settle 0.979 ns after the sampling edge for D to
+be final at 2.0 ns. On the 0.6 V range the slowest slice, comparator 15, reaches its rails in 0.767 ns at
+1 mV with tau of 37.05 ps, so an input within about 3 uV of a threshold leaves the slice undecided when the
+encoder must start. For an input spread evenly over the 0.6 V range, that happens in about 1.6 of every
+10000 samples (CI run of commit 9b55c05, extracted core). The encoder then reads the slice as either decision, so the code is k - 1 or k, which is
 a choice the quantizer makes anyway at that input. The metastability row checks this at ss_cold with
 slices 4, 8 and 12 at 1 mV, 100 uV, 10 uV and 1 uV either side of their own thresholds, after either
 previous decision, reading D at 2.0 ns through the encoder's kit cells: no code is more than 1 LSB off.
@@ -291,8 +308,9 @@ Static linearity
 .. image:: linearity.png
 
 DNL and INL of the 16 mismatch samples at tt on the 0.6 V range come from the per-slice threshold search,
-after a 0 and after a 1, each preset 2 mV beyond the threshold. The worst sample gives 0.378 LSB of DNL,
-inside the 0.5 LSB limit but above the 0.25 LSB stretch goal.
+after a 0 and after a 1, each preset 2 mV beyond the threshold, on the extracted core. The worst sample gives
+0.325 LSB of DNL and another 0.380 LSB of INL, inside the 0.5 LSB limits but above the 0.25 LSB DNL stretch
+goal (CI run of commit 9b55c05).
 
 Threshold memory
 ----------------
@@ -300,8 +318,9 @@ Threshold memory
 A slice's threshold depends on where the previous sample lay, and not only on the previous decision. The
 ``memory`` bench searches slice 8 on the shared input after a previous sample 2 mV, 0.5, 2 and 7 LSB below
 and above its threshold. At ss_cold on the 0.6 V range the thresholds after a sample below and after one
-above differ by 0.21 mV, 1.33 mV, 4.92 mV and 14.15 mV at those distances, so up to 0.377 LSB, and by
-0.265 LSB at tt and 0.139 LSB at ff_hot, against the project's 0.05 LSB row. A large step drives the
+above differ by 0.21 mV, 1.23 mV, 4.61 mV and 13.13 mV at those distances, so up to 0.350 LSB, and by
+0.241 LSB at tt and 0.123 LSB at ff_hot, against the project's 0.05 LSB row (CI run of commit 9b55c05,
+extracted core). A large step drives the
 preamplifier hard into one load and kicks the references through the tails, and neither recovers fully in
 the 2 ns before the next edge. In the loop, where successive samples differ by a few LSB, this acts as a
 signal-dependent threshold error of a few hundredths of an LSB for every LSB of step. The sine and ramp
@@ -318,17 +337,17 @@ model), the clock skew and kickback from a kickback run of the 15 slices, and th
 slice 8's preamplifier at the latch input. The noise is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. It reads 0.41 mV rms input-referred at tt (0.011 LSB on
 the 0.6 V range). The kickback run holds each code for a second edge and reads its kick there, with no
-input step, and gives kicks of up to 0.029 LSB.
+input step, and gives kicks of up to 0.030 LSB (CI run of commit 9b55c05).
 
 .. image:: spectrum.png
 
 The SNDR of an ideal 4-bit quantizer on this sine is 25.89 dB. The model gives 25.93 dB at tt without
-mismatch and 25.16 to 25.84 dB over the mismatch samples. The agreement bench searches every transition of
+mismatch and 25.15 to 25.85 dB over the mismatch samples (CI run of commit 9b55c05). The agreement bench searches every transition of
 the whole circuit at tt with a servo, which reads D at 2.0 ns and bisects each transition in eight cycles,
 and compares them with the model's transitions, whose parameters come from block runs of the same sample and
 never from the servo run. Every deck of the bench draws the same mismatch for each device, and the bench
-checks it. The largest difference is 0.0095 LSB on the 1.2 V range and 0.018 LSB on the 0.6 V range without
-mismatch, and 0.015 and 0.020 LSB at two mismatch samples, where a model of ideal thresholds would be off by
+checks it. The largest difference is 0.0095 LSB on the 1.2 V range and 0.020 LSB on the 0.6 V range without
+mismatch, and 0.019 and 0.020 LSB at two mismatch samples (CI run of commit 9b55c05, extracted core), where a model of ideal thresholds would be off by
 up to 0.17 LSB.
 
 On the sine bench's own 100 samples at tt, the model's codes differ from the whole circuit's at 89 samples,
@@ -362,6 +381,64 @@ row, so allow ten cycles before using the codes.
 Layout
 ------
 
+.. image:: core_layout.png
+
+The quantizer core is drawn whole by ``layout/core.tcl``: 156.0 by 969.0 um (151160 um2), cell ``blotherm``.
+From left to right it holds 65 metal3 tap tracks, one for each range mux input and one for the dummy's
+inputs, all 0.3 um wide at a 0.8 um pitch; the clock zone with the H-tree on metal4 (the root at the middle
+of the column, a trunk of equal length to each branch inverter at the middle of its group of four, leaf
+wires of equal length); the column of 16 slices, 1 um apart, the dummy at the bottom on ladder node 0 and a
+guard row above comparator 15; and 32 decoupling gates of 100 by 4 um in four columns. VINP and VINN enter
+side by side at the middle of the column on metal5 and drop onto the slices' lines beside the NBIAS line.
+Metal5 straps carry VSS and VDD in turn across the core at every gap between slices but the middle one. The
+bias master, its 0.81 pF MIM capacitor and the RANGE inverter sit under the dummy. It passes DRC in KLayout
+and Magic with no error and matches LVS (``signoff run signoff/core.toml``).
+
+Pins, every one labelled on metal in the top cell at an edge (origin at the lower left corner, um):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 22 34
+
+   * - Pin
+     - Edge
+     - Metal
+     - Place
+   * - VSS
+     - left, straps across the core
+     - metal5, 1.6 um
+     - y = 35.5 + 114 n, n = 0 to 8, except 491.5
+   * - VDD
+     - left, straps across the core
+     - metal5, 1.6 um
+     - y = 92.5 + 114 n, n = 0 to 7
+   * - VINP, VINN
+     - left
+     - metal5, 1.6 um
+     - y = 489.8 and 493.2
+   * - CLK
+     - left
+     - metal5, 1.6 um
+     - y = 479.0
+   * - VREFT
+     - left
+     - metal2
+     - y = 955.0
+   * - VREFB, RANGE, IBIAS
+     - bottom
+     - metal1, metal3, metal1
+     - x = 74.8, 60.36, 96.5
+   * - T[k], TB[k], k = 1 to 15
+     - right, facing the encoder
+     - metal3
+     - y = 67.6 + 57 k and 69.5 + 57 k
+
+The wiring that the drawn core holds, beside the estimates that the schematic held before, is in
+``doc/design_review.rst`` (Drawn core): each input carries about 310 fF of wiring against 40 fF estimated,
+and 900 fF in all at 117.5 MHz; the tap wires 25 to 92 fF each against 8 fF; each branch's latch clocks
+69.5 fF against 24 fF; and the four branches' clocks differ by 0.07 ps at ss_cold (capacitance-only
+extraction, which holds no wire resistance).
+
 .. image:: slice_layout.png
 
 The comparator slice is 56.7 by 56.0 um, with the ladder segment entering at the bottom edge and leaving
@@ -375,10 +452,11 @@ other to every net (``layout/coupling.py`` on the slice extracted from commit ea
 Supply
 ------
 
-The core decouples VDD to VSS with 100 pF of ``nfet_01v8`` gates (32 of 100 by 4 um, about 16000 um2 once
-drawn, not drawn yet). With VDD and VSS each fed through 1 nH and 0.5 ohm, the core's supply stays within
-1.600 to 1.633 V at ss_cold on the 1.2 V range, and the sine gives the same codes as with an ideal supply.
-Both rails move together by up to 106 mV against the board's ground, which the differential inputs reject.
+The core decouples VDD to VSS with 100 pF of ``nfet_01v8`` gates (32 of 100 by 4 um, drawn in four columns
+right of the slices, 23.4 by 816 um). With VDD and VSS each fed through 1 nH and 0.5 ohm, the core's supply stays within
+1.600 to 1.633 V at ss_cold on the 1.2 V range, and the sine gives 1 LSB, within its row (``sine_supply``
+in the CI run of commit 9b55c05, drawn and extracted core). Both rails move together by up to 121 mV against
+the board's ground, which the differential inputs reject.
 Without the decoupling the core's own 6 pF rings near 1.5 GHz with 221 mV peak to peak (``sine_supply`` on
 the work merged in commit ea4a10f, with the decoupling left out).
 

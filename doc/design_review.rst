@@ -274,9 +274,11 @@ passes DRC in KLayout and Magic with no error and matches LVS (798 devices, 310 
 capacitance only, so no wire resistance is in any figure below.
 
 The estimates are the wire loads that ``cells/blotherm.spice`` and ``cells/clock_tree.spice`` held before the
-core was drawn (the tree's are kept in ``benches/review/clock_tree_estimate.spice``). The extracted
-capacitances come from ``layout/coupling.py --core`` on the core extracted from commit 975d3c2, each the sum
-of all wiring capacitance of a net, and the simulated figures from ``make review`` runs on that commit.
+core was drawn (the tree's are kept in ``benches/review/clock_tree_estimate.spice``, with the tree's first
+sizes). The extracted capacitances come from ``layout/coupling.py --core`` on the core extracted from commit
+9b55c05, each the sum of all wiring capacitance of a net. The clock figures come from ``make review`` runs on
+that commit, whose branch inverters are 12/24 um (see the failure notes), and the input capacitance from the
+same runs on commit 975d3c2, whose inputs are drawn alike.
 
 .. list-table::
    :header-rows: 1
@@ -287,13 +289,13 @@ of all wiring capacitance of a net, and the simulated figures from ``make review
      - Drawn and extracted
    * - Clock skew between the latch clocks, tt
      - 0 ps (insertion 0.114 ns, ``clock_skew``)
-     - 0.07 ps between the four branches (insertion 0.166 ns, ``clock_skew_core``)
+     - 0.05 ps between the four branches (insertion 0.148 ns, ``clock_skew_core``)
    * - Clock skew between the latch clocks, ss_cold
      - 0 ps (insertion 0.148 ns)
-     - 0.10 ps between the four branches (insertion 0.219 ns)
+     - 0.07 ps between the four branches (insertion 0.195 ns)
    * - Wiring on each branch's four latch clocks
      - 24 fF (four leaf wires of 6 fF)
-     - 66.0 to 66.2 fF
+     - 69.5 fF
    * - Tap wires
      - 8 fF and 89 ohm each
      - 25 to 92 fF per wire, counting each tapped node's wiring shared among its wires: 92 fF at LAD30
@@ -306,9 +308,138 @@ of all wiring capacitance of a net, and the simulated figures from ``make review
      - 594.5 fF of devices on each side (schematic, ``input_cap --schematic``) plus 40 fF of wire
      - 900.4 fF (VINP), 899.2 fF (VINN), ``input_cap``, within the plan's 1.2 pF a side
 
+Each tapped ladder node's wiring (``layout/coupling.py --core``, commit 9b55c05): all capacitance of the net,
+which holds all of its tap wires, its stubs and its part of the ladder line, against 8 fF for each tap wire
+estimated. The extraction merges a node's wires into one net, so a wire's own share is given as the node's
+figure divided among its wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Tap wires
+     - Extracted, fF
+     - Per wire, fF
+     - Estimate, fF
+   * - LAD2
+     - 2
+     - 154.89
+     - 77.45
+     - 16.00
+   * - LAD4
+     - 2
+     - 171.23
+     - 85.61
+     - 16.00
+   * - LAD6
+     - 2
+     - 147.51
+     - 73.76
+     - 16.00
+   * - LAD8
+     - 2
+     - 114.18
+     - 57.09
+     - 16.00
+   * - LAD9
+     - 2
+     - 153.96
+     - 76.98
+     - 16.00
+   * - LAD10
+     - 4
+     - 220.09
+     - 55.02
+     - 32.00
+   * - LAD11
+     - 2
+     - 117.09
+     - 58.55
+     - 16.00
+   * - LAD12
+     - 4
+     - 165.65
+     - 41.41
+     - 32.00
+   * - LAD13
+     - 2
+     - 85.94
+     - 42.97
+     - 16.00
+   * - LAD14
+     - 4
+     - 101.63
+     - 25.41
+     - 32.00
+   * - LAD15
+     - 4
+     - 131.79
+     - 32.95
+     - 32.00
+   * - LAD16
+     - 5
+     - 178.20
+     - 35.64
+     - 40.00
+   * - LAD17
+     - 4
+     - 203.03
+     - 50.76
+     - 32.00
+   * - LAD18
+     - 4
+     - 109.92
+     - 27.48
+     - 32.00
+   * - LAD19
+     - 2
+     - 88.11
+     - 44.06
+     - 16.00
+   * - LAD20
+     - 4
+     - 159.02
+     - 39.75
+     - 32.00
+   * - LAD21
+     - 2
+     - 123.58
+     - 61.79
+     - 16.00
+   * - LAD22
+     - 4
+     - 233.40
+     - 58.35
+     - 32.00
+   * - LAD23
+     - 2
+     - 156.13
+     - 78.07
+     - 16.00
+   * - LAD24
+     - 2
+     - 115.61
+     - 57.81
+     - 16.00
+   * - LAD26
+     - 2
+     - 145.07
+     - 72.54
+     - 16.00
+   * - LAD28
+     - 2
+     - 164.47
+     - 82.23
+     - 16.00
+   * - LAD30
+     - 2
+     - 184.31
+     - 92.16
+     - 16.00
+
 In every slice the clock pin is reached along the same lengths of each level of the tree, so within a group
 of four the latch clocks are one net, and the extraction, which holds no wire resistance, cannot resolve a
-skew there. Across groups the four branches differ by 0.1 ps at most. The input wiring is about eight times
+skew there. Across groups the four branches differ by 0.07 ps at most. The input wiring is about eight times
 the estimate: each input line runs 912 um between two VSS lines 0.2 um away. It adds about 0.3 pF to each
 side, and the input load stays under the 1.2 pF that the plan allows for a 0.4% loss of amplitude through the
 100 ohm source. The tap wires carry three to eleven times their estimate, which adds capacitance on the
@@ -387,91 +518,159 @@ lines of the slice or the supply decoupling, so their figures hold for the commi
 CPU time of each bench
 ----------------------
 
-Taken from ``.ci/run`` on a clean clone of commit 1243e64 with an empty HOME, on 8 cores with no other
-simulation running. Every bench that holds slices simulates the extracted slice, and every bench runs one
-ngspice at a time, so the load stayed at the 8 cores and the time from a run's first to its last file is
-its CPU time. Every transient deck uses the KLU solver (see the trials below). The whole of CI took 41.1
-minutes and 256.4 CPU minutes (user and system time of ``.ci/run``): 35.2 minutes for the rows of
-``signoff/blotherm.toml``, 2.8 for its planted faults, under one for ``signoff/slice.toml``, and the rest for
-the build and unit tests. A bench's time-out is at least three times its longest run here (``minutes`` in
-``signoff/blotherm.toml``: 25 for the sine, 60 for the agreement bench, 30 by default), so it holds on a
-machine of this kind whose ngspice is three times slower.
+Two clean-clone ``.ci/run`` on this machine, each with an empty HOME on 8 cores and no other simulation
+running: commit 3943369, the review repairs, and commit 9b55c05, the drawn core, about three hours later.
+Every bench runs one ngspice at a time, so the load stayed at the 8 cores and the time from a run's first to
+its last file is its CPU time. Every transient deck uses the KLU solver (see the trials below).
+
+- Commit 3943369: 29.7 minutes and 180.5 CPU minutes (user and system time of ``.ci/run``). Its benches
+  simulate the extracted slice, with the clock tree, the wires and the decoupling as schematic estimates.
+- Commit 9b55c05: 62.7 minutes and 368.4 CPU minutes. ``signoff/blotherm.toml`` reported 3036 s for its
+  rows and 328 s for its planted faults, ``signoff/core.toml`` 343 s for its checks (extraction 46, LVS 48,
+  DRC 79, the kickback rows 118 and the fault 52) and ``signoff/slice.toml`` 59 s. Every bench that holds
+  slices simulates the extracted core.
+
+The second CI used 2.04 times the first's CPU minutes, but the machine's speed moved between them: the first
+CI's own sine run (tt, 0.6 V) took 4.5 minutes from its first to its last file in it, and its deck alone took
+5.5 CPU minutes when it was run again after the second CI with the 8 cores loaded. Side by side after the second CI, each deck of both commits started at once on its own core with
+the 8 cores loaded (two copies each of four decks of each commit), the drawn core's decks took 1.10 times
+the old ones' CPU time for the sine (tt, 0.6 V), 1.14 for the linearity search, 1.19 for the model's
+kickback run and 1.15 for the kickback bench. Weighting the first CI's benches by those ratios (1.6 for the offset
+bench's larger decks, from one pair run alone), its simulations grow from 173.8 to about 199.5 CPU minutes;
+with about 7 for ``signoff/core.toml`` the whole comes to about 213, 1.18 times the first CI's. That is an estimate from four decks, not a measured CI, so the aim of at most a fifth more is
+not shown met and stands in ``signoff/pending`` (core_ci_cpu). The time-outs are at least three times each
+bench's longest run in the second, slower CI (``minutes`` in ``signoff/blotherm.toml``: 25 for the sine, 30
+for the supply sine, 60 for the agreement bench, 30 by default).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench or fault
      - Runs in sign-off
-     - Minutes of the longest run
-     - CPU minutes in all
+     - Longest run, commit 3943369
+     - CPU minutes, commit 3943369
+     - Longest run, commit 9b55c05
+     - CPU minutes, commit 9b55c05
    * - sine
      - 6
-     - 7.6 (ss_cold, 1.2 V)
-     - 40.5
+     - 4.5
+     - 25.4
+     - 8.0
+     - 45.8
    * - linearity (thresholds and model)
      - 17 (16 samples and tt nominal)
-     - 3.7
-     - 55.5
+     - 2.7
+     - 40.4
+     - 5.8
+     - 91.4
    * - agreement
      - 4 (both ranges nominal, 2 samples at 0.6 V)
-     - 12.3
-     - 43.3
+     - 8.9
+     - 31.8
+     - 17.5
+     - 64.4
    * - latency
      - 6
-     - 5.0
-     - 27.3
+     - 3.0
+     - 16.7
+     - 5.8
+     - 32.6
    * - ramp
      - 6
-     - 4.5
-     - 24.1
+     - 3.0
+     - 16.2
+     - 5.3
+     - 29.3
    * - metastability_4, _8 and _12
      - 3, at ss_cold
-     - 6.4
-     - 18.7
+     - 4.6
+     - 12.7
+     - 8.5
+     - 25.1
    * - memory
      - 3
-     - 4.5 (ss_cold)
-     - 12.5
+     - 3.5
+     - 10.3
+     - 7.1
+     - 20.0
    * - sine_supply
      - 1, at ss_cold
-     - 6.3
-     - 6.3
+     - 5.3
+     - 5.3
+     - 9.5
+     - 9.5
    * - offset
      - 30
-     - 0.2
-     - 4.5
+     - 0.1
+     - 3.7
+     - 0.3
+     - 8.0
    * - kickback
      - 6
-     - 0.7
-     - 3.8
+     - 0.5
+     - 2.7
+     - 0.9
+     - 5.0
    * - power
      - 1
-     - 3.5
-     - 3.5
+     - 2.7
+     - 2.7
+     - 3.4
+     - 3.4
    * - range_toggle
      - 1, at ss_cold
-     - 2.4
-     - 2.4
+     - 1.6
+     - 1.6
+     - 3.3
+     - 3.3
    * - encoder, encoder_reset, flow
      - 1 each
+     - 0.1
+     - 0.1
      - 0.1
      - 0.1
    * - offset of ``signoff/slice.toml``
      - 30
      - 0.2
-     - 4.6
+     - 4.0
+     - 0.2
+     - 5.3
+   * - kickback of ``signoff/core.toml`` (core_ladder_settle)
+     - 6
+     - not run
+     - not run
+     - 1.2
+     - 6.4
+   * - DRC, LVS and extraction of ``signoff/core.toml``
+     - 1 each
+     - not run
+     - not run
+     - 1.3 (DRC)
+     - 2.9
    * - fault ``moved_tap`` (sndr_nominal)
      - 1 linearity run
-     - 2.7
-     - 2.7
+     - 2.0
+     - 2.0
+     - 4.7
+     - 4.7
    * - fault ``crossed_rails`` (full_swing_decisions)
      - 6 kickback runs
-     - 0.6
-     - 3.3
+     - 0.4
+     - 2.3
+     - 1.0
+     - 4.8
    * - fault ``maj3_middle`` (encoder_bench)
      - 1 encoder run, after synthesis
      - 0.1
      - 0.1
+     - 0.1
+     - 0.1
+   * - fault ``open_clock_leaf`` (LVS of ``signoff/core.toml``)
+     - 1 layout build and LVS
+     - not run
+     - not run
+     - 0.9
+     - 0.9
 
 The planted faults used to rerun the sndr row (16 mismatch samples and three nominal corners of the
 linearity bench) and the latency row (six runs), about 23 minutes of CI on two cores each. Each now aims at

@@ -304,3 +304,15 @@ Magic's). The clock tree's inverters left the gate contacts on the far side of e
 0.29 by 0.23 um, and every via stack up to the supply straps landed on metal3 only as large as its vias. The
 far gate contacts are now joined by a bar of their own, and every stack carries a 0.52 um square of metal3;
 both checks then pass with no error.
+
+Latch time constant over its row on the drawn core
+--------------------------------------------------
+
+On the first drawn core (``signoff run signoff/blotherm.toml`` of commit 975d3c2) the latency bench gave a
+regeneration time constant of 40.11 ps at ss_cold on the 1.2 V range, over the project's 40 ps row; it had
+been 34.7 ps with the extracted slice alone. The rise is comparator 15's alone: slices 1 and 8 gave 34.4 and
+35.0 ps, as before. The drawn leaf wires carry 66 fF a branch against the 24 fF estimated, so the first fix
+tried was the tree's drive: branches of 12/24 um for 8/16 and a root of 8/16 um for 6/12. That gave 39.47 ps
+(``signoff sim ... latency --corner ss_cold`` on commit 9b55c05), under the row, with slices 1 and 8 at 34.4
+and 35.0 ps again, so the drive explains only part of it. Comparator 15 sits under the guard row and takes
+REFN from the longest tap wire; which of the two holds the rest was not found.

@@ -74,60 +74,68 @@ lower left corner). Every pin is labelled on metal in the top cell at an edge of
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 1243e64, whose `signoff run signoff/blotherm.toml`
-ended in SIGNOFF OPEN with the hysteresis row as its only miss, and whose `signoff run signoff/slice.toml`
-ended in SIGNOFF PASS. `doc/datasheet.rst` gives each row at tt and over corners and samples, with its
-plots. Every bench that holds comparator slices simulates the slice extracted from `layout/slice.tcl` in
-that run (capacitance only). The clock tree, the wires between slices, the supply decoupling and the encoder
-are simulated from their netlists.
+The figures come from the clean-clone `.ci/run` of commit 9b55c05. Its `signoff run signoff/blotherm.toml`
+ended in SIGNOFF OPEN with the hysteresis row as its only miss and its three planted faults caught, its
+`signoff run signoff/core.toml` in SIGNOFF PASS (DRC in KLayout and Magic, LVS, the drawn core's ladder
+settling, the open clock leaf caught) and its `signoff run signoff/slice.toml` in SIGNOFF PASS.
+`doc/datasheet.rst` gives each row at tt and over corners and samples, with its plots. Every bench that holds
+comparator slices simulates the whole core extracted from `layout/core.tcl` in that run (capacitance only):
+its slices, clock tree, tap, input and clock wires, bias master, RANGE inverter and decoupling. The encoder
+is simulated from its netlists.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Latency at 8 mV overdrive, CLK to D (rails plus routed encoder) | at most 2.0 ns | 1.704 ns | ss_cold | extracted slice |
-| Latch time constant (project row) | at most 40 ps | 34.7 ps | ss_cold | extracted slice |
-| Code error, -0.5 dBFS 117.5 MHz sine, 100 samples | at most 1 LSB | 1 LSB | every corner and range | extracted slice |
-| Code error on the sine through a package supply, 1 nH and 0.5 ohm a rail (project row) | at most 1 LSB | 1 LSB | ss_cold, 1.2 V | extracted slice |
-| Code error, slow full-scale ramp | at most 1 LSB | 0 LSB | every corner and range | extracted slice |
-| Rails not at the input's decision on a 9 LSB square input (project row) | none | 0 | every corner and range | extracted slice |
-| DNL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.378 LSB | tt | extracted slice |
-| INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.353 LSB | tt | extracted slice |
-| DNL stretch goal | at most 0.25 LSB | 0.378 LSB, missed | tt | extracted slice |
-| Offset sigma, slice 1, 30 mismatch samples | at most 4.4 mV | 3.41 mV | tt | extracted slice |
-| Offset sigma of the drawn slice alone (`signoff/slice.toml`) | at most 4.4 mV | 3.41 mV | tt | extracted slice |
-| Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.080 LSB | ss_cold, 0.6 V | extracted slice |
-| Threshold shift with the previous sample 2 mV to 7 LSB away (project row) | at most 0.05 LSB | 0.377 LSB, missed | ss_cold, 0.6 V | extracted slice |
-| SNDR, 0.6 V range, 16 mismatch samples | at least 24 dB | 25.16 dB | tt | model |
+| Latency at 8 mV overdrive, CLK to D (rails plus routed encoder) | at most 2.0 ns | 1.714 ns | ss_cold | extracted core |
+| Latch time constant (project row) | at most 40 ps | 39.47 ps | ss_cold, 1.2 V | extracted core |
+| Code error, -0.5 dBFS 117.5 MHz sine, 100 samples | at most 1 LSB | 1 LSB | every corner and range | extracted core |
+| Code error on the sine through a package supply, 1 nH and 0.5 ohm a rail (project row) | at most 1 LSB | 1 LSB | ss_cold, 1.2 V | extracted core |
+| Code error, slow full-scale ramp | at most 1 LSB | 0 LSB | every corner and range | extracted core |
+| Rails not at the input's decision on a 9 LSB square input (project row) | none | 0 | every corner and range | extracted core |
+| DNL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.325 LSB | tt | extracted core |
+| INL, 0.6 V range, 16 mismatch samples | at most 0.5 LSB | 0.380 LSB | tt | extracted core |
+| DNL stretch goal | at most 0.25 LSB | 0.325 LSB, missed | tt | extracted core |
+| Offset sigma, slice 1, 30 mismatch samples | at most 4.4 mV | 3.46 mV | tt | extracted core |
+| Offset sigma of the drawn slice alone (`signoff/slice.toml`) | at most 4.4 mV | 3.15 mV | tt | extracted slice |
+| Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.070 LSB | ss_cold, 0.6 V | extracted core |
+| The same, on the drawn core's own sign-off (`signoff/core.toml`) | at most 0.1 LSB | 0.070 LSB | ss_cold, 0.6 V | extracted core |
+| Threshold shift with the previous sample 2 mV to 7 LSB away (project row) | at most 0.05 LSB | 0.350 LSB, missed | ss_cold, 0.6 V | extracted core |
+| SNDR, 0.6 V range, 16 mismatch samples | at least 24 dB | 25.15 dB | tt | model |
 | SNDR without mismatch (project row) | at least 24 dB | 25.93 dB | tt | model |
-| SNDR stretch goal | at least 25 dB | 25.16 dB, met | tt | model |
-| Model against the whole circuit's transitions | at most 0.15 LSB | 0.018 LSB | tt, 0.6 V | model and extracted slice |
-| Model against the whole circuit's transitions, 2 mismatch samples (project row) | at most 0.15 LSB | 0.020 LSB | tt, 0.6 V | model and extracted slice |
-| Power, 250 MS/s, 1.2 V range | at most 8 mW | 5.00 mW | tt | extracted slice |
-| Codes more than 1 LSB off, 1 mV to 1 uV from a threshold, slices 4, 8 and 12 (project rows) | none | 0 | ss_cold | extracted slice |
-| Sampling edges after a RANGE change (project row) | at most 10 | 10, at the limit | ss_cold | extracted slice |
+| SNDR stretch goal | at least 25 dB | 25.15 dB, met | tt | model |
+| Model against the whole circuit's transitions | at most 0.15 LSB | 0.020 LSB | tt, 0.6 V | model and extracted core |
+| Model against the whole circuit's transitions, 2 mismatch samples (project row) | at most 0.15 LSB | 0.020 LSB | tt, 0.6 V | model and extracted core |
+| Power, 250 MS/s, 1.2 V range | at most 8 mW | 5.13 mW | tt | extracted core |
+| Codes more than 1 LSB off, 1 mV to 1 uV from a threshold, slices 4, 8 and 12 (project rows) | none | 0 | ss_cold | extracted core |
+| Sampling edges after a RANGE change (project row) | at most 10 | 10, at the limit | ss_cold | extracted core |
 | Encoder testbench failures | none | 0 in 41472 cases | RTL and netlist | logic |
 | Unknown encoder outputs after power-up | none | 0 of 35560 bits | RTL and netlist | logic |
 | Encoder flow violations | none | 0 | routed | routed encoder |
 | Encoder setup and hold slack, 5% derate | at least 0 | 0.296 ns setup, 1.994 ns hold | ss_n40C_1v60, ff_n40C_1v95 | routed encoder |
+| DRC errors of the drawn core, KLayout and Magic | none | 0 | layout | drawn core |
+| LVS of the drawn core | match | 798 devices, 310 nets matched | layout | drawn core |
 
-The planted faults are entries of `signoff/blotherm.toml` and `signoff/slice.toml`, each a patch that the
-sign-off applies to a copy of the project. `tests/faults/crossed_rails.patch` crosses comparator 8's rails
-where the core netlist joins them to T8 and TB8, and the kickback bench, which reads every comparator's
-rails at the DAC's edge, catches it (row `full_swing_decisions`). `tests/faults/moved_tap.patch` moves
-comparator 14's narrow REFP tap two nodes up, and the model's SNDR without mismatch falls below 24 dB
-(row `sndr_nominal`). `tests/faults/maj3_middle.patch` reduces the encoder's maj3 to its middle input, and the
-encoder testbench catches it. `tests/faults/cut_tail.patch` cuts the tail connection in the layout script,
-and LVS catches it.
+The planted faults are entries of `signoff/blotherm.toml`, `signoff/core.toml` and `signoff/slice.toml`, each
+a patch that the sign-off applies to a copy of the project. `tests/faults/crossed_rails.patch` crosses
+comparator 8's rails into T8 and TB8, in the core's schematic and its layout alike, and the kickback bench,
+which reads every comparator's rails at the DAC's edge, catches it (row `full_swing_decisions`).
+`tests/faults/moved_tap.patch` moves comparator 14's narrow REFP tap two nodes up, again in both, and the
+model's SNDR without mismatch falls below 24 dB (row `sndr_nominal`). `tests/faults/maj3_middle.patch`
+reduces the encoder's maj3 to its middle input, and the encoder testbench catches it.
+`tests/faults/cut_tail.patch` cuts the tail connection in the slice's layout script, and
+`tests/faults/open_clock_leaf.patch` stops the clock tree's leaf wire short of slice 5's clock pin in the
+core's; LVS catches both.
 
 ## Open items
 
 `signoff/pending` lists every row, block and planted fault that is not built or not met yet, with its
-reason, and `make test` prints it. Every row of the specification is built and met, except the DNL stretch
-goal, which gates nothing. The project's hysteresis row is missed: a slice's threshold moves by up to
-0.38 LSB with the size of the previous input step, and its fix lies in the slice's own devices. The model
-that gives the SNDR does not yet carry the preamplifier's response, which its comparison with the whole
-circuit's sine codes asks for. CI takes longer than the 30 minutes it aims at, and its CPU time is above
-half of what it was before this round. The core is not yet drawn as one block, and the 5-bit version is
-not built. Each of these stands in `signoff/pending`.
+reason, and `make test` prints it. Every row of the specification is built and met on the drawn and
+extracted core, except the DNL stretch goal, which gates nothing. The project's hysteresis row is missed: a
+slice's threshold moves by up to 0.35 LSB with the size of the previous input step, and its fix lies in the
+slice's own devices. The latch's time constant meets its project row with 1% to spare, at comparator 15.
+The model that gives the SNDR does not yet carry the preamplifier's response, which its comparison with the
+whole circuit's sine codes asks for. CI takes longer than the 30 minutes it aims at, and its CPU time with
+the drawn core is not shown to stay within a fifth of the review repairs' (see `doc/design_review.rst`, CPU
+time of each bench). The 5-bit version is not built. Each of these stands in `signoff/pending`.
 
 ## Known simulator limitation
 
@@ -161,8 +169,8 @@ make test
 ```
 
 Both commands install the Python packages that they import (pytest, matplotlib) and build the encoder from
-source first. `make layout` draws the slice into `build/layout/slice.gds` and `make layout-plot` redraws
-`doc/slice_layout.png`. After `make test`, `make plots` redraws the datasheet's plots from its sign-off run
+source first. `make layout` draws the slice into `build/layout/slice.gds` and the core that places it into
+`build/layout/blotherm.gds`, and `make layout-plot` redraws `doc/slice_layout.png` and `doc/core_layout.png`. After `make test`, `make plots` redraws the datasheet's plots from its sign-off run
 (or from another run folder given as `RUN`). `make review` repeats the design review runs, and `make tables`
 rebuilds the sizing tables.
 `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, which
@@ -172,7 +180,7 @@ are corners of their own in `design/crossings.toml`, so CI never runs them.
 
 | Folder | Content |
 |---|---|
-| `layout/` | the slice's layout script and its plot |
+| `layout/` | the slice's and the core's layout scripts, their shared drawing helpers, the plot and the coupling report |
 | `cells/` | the analog blocks, one hand-written SPICE subcircuit a file, and `blotherm_core.py`, which types out the core `blotherm.spice` |
 | `rtl/` | the encoder and its d_cosim wrapper |
 | `flow/` | encoder synthesis, its kit-cell netlist, its OpenROAD flow and OpenSTA timing |
