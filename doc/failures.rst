@@ -289,7 +289,7 @@ kickback bench now reads the 23 tapped nodes (``tapped_nodes`` in ``cells/blothe
 0.0483 LSB at tt on the 0.6 V range.
 
 Decoupling rows joined to VSS only through the substrate
--------------------------------------------------------
+--------------------------------------------------------
 
 LVS of the core as first drawn, before commit 1540a37, refused two of the 32 decoupling gates: their channel and ring reached VSS only
 through the substrate. The rings' metal1 stopped at each cell's end, so only the cells that a VSS strap
