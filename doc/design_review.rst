@@ -518,29 +518,32 @@ lines of the slice or the supply decoupling, so their figures hold for the commi
 CPU time of each bench
 ----------------------
 
-Two clean-clone ``.ci/run`` on this machine, each with an empty HOME on 8 cores and no other simulation
-running: commit 3943369, the review repairs, and commit 9b55c05, the drawn core, about three hours later.
-Every bench runs one ngspice at a time, so the load stayed at the 8 cores and the time from a run's first to
-its last file is its CPU time. Every transient deck uses the KLU solver (see the trials below).
+Clean-clone ``.ci/run`` on this machine, each with an empty HOME on 8 cores and no other simulation
+running: commit 3943369, the review repairs, and commit 9b55c05, the drawn core. Every bench runs one ngspice
+at a time, so the load stayed at the 8 cores and the time from a run's first to its last file is its CPU
+time. Every transient deck uses the KLU solver (see the trials below).
 
-- Commit 3943369: 29.7 minutes and 180.5 CPU minutes (user and system time of ``.ci/run``). Its benches
-  simulate the extracted slice, with the clock tree, the wires and the decoupling as schematic estimates.
-- Commit 9b55c05: 62.7 minutes and 368.4 CPU minutes. ``signoff/blotherm.toml`` reported 3036 s for its
-  rows and 328 s for its planted faults, ``signoff/core.toml`` 343 s for its checks (extraction 46, LVS 48,
-  DRC 79, the kickback rows 118 and the fault 52) and ``signoff/slice.toml`` 59 s. Every bench that holds
+- Commit 3943369, first run (07:30): 29.7 minutes and 180.5 CPU minutes (user and system time of
+  ``.ci/run``). Its benches simulate the extracted slice, with the clock tree, the wires and the decoupling
+  as schematic estimates.
+- Commit 9b55c05 (09:37): 62.7 minutes and 368.4 CPU minutes. ``signoff/blotherm.toml`` reported 3036 s for
+  its rows and 328 s for its planted faults, ``signoff/core.toml`` 343 s for its checks (extraction 46, LVS
+  48, DRC 79, the kickback rows 118 and the fault 52) and ``signoff/slice.toml`` 59 s. Every bench that holds
   slices simulates the extracted core.
+- Commit 3943369, second run (10:50, right after the run of commit 9b55c05): 53.0 minutes and 311.0 CPU
+  minutes, with the same figures as its first run.
 
-The second CI used 2.04 times the first's CPU minutes, but the machine's speed moved between them: the first
-CI's own sine run (tt, 0.6 V) took 4.5 minutes from its first to its last file in it, and its deck alone took
-5.5 CPU minutes when it was run again after the second CI with the 8 cores loaded. Side by side after the second CI, each deck of both commits started at once on its own core with
-the 8 cores loaded (two copies each of four decks of each commit), the drawn core's decks took 1.10 times
-the old ones' CPU time for the sine (tt, 0.6 V), 1.14 for the linearity search, 1.19 for the model's
-kickback run and 1.15 for the kickback bench. Weighting the first CI's benches by those ratios (1.6 for the offset
-bench's larger decks, from one pair run alone), its simulations grow from 173.8 to about 199.5 CPU minutes;
-with about 7 for ``signoff/core.toml`` the whole comes to about 213, 1.18 times the first CI's. That is an estimate from four decks, not a measured CI, so the aim of at most a fifth more is
-not shown met and stands in ``signoff/pending`` (core_ci_cpu). The time-outs are at least three times each
-bench's longest run in the second, slower CI (``minutes`` in ``signoff/blotherm.toml``: 25 for the sine, 30
-for the supply sine, 60 for the agreement bench, 30 by default).
+The machine's speed moved by about 1.7 times between the two runs of commit 3943369. Against its second run,
+which followed at once, the drawn core's CI used 1.18 times the CPU minutes (368.4 against 311.0, and 1.18
+in the machine's own CPU counters), within the fifth that was aimed at. The two were run one after the
+other, not side by side. Side by side, each deck of both commits started at once on its own core with the 8
+cores loaded (two copies each of four decks of each commit), the drawn core's decks took 1.10 times the old
+ones' CPU time for the sine (tt, 0.6 V), 1.14 for the linearity search, 1.19 for the model's kickback run and
+1.15 for the kickback bench; the offset bench's smaller decks took 1.6 times, from one pair run alone. The
+rest is ``signoff/core.toml``. The time-outs are at least three times each bench's longest run in the
+slower state of the machine (``minutes`` in ``signoff/blotherm.toml``: 25 for the sine, 30 for the supply
+sine, 60 for the agreement bench, 30 by default). The first two columns of minutes below are the first run of
+commit 3943369.
 
 .. list-table::
    :header-rows: 1

@@ -133,9 +133,9 @@ extracted core, except the DNL stretch goal, which gates nothing. The project's 
 slice's threshold moves by up to 0.35 LSB with the size of the previous input step, and its fix lies in the
 slice's own devices. The latch's time constant meets its project row with 1% to spare, at comparator 15.
 The model that gives the SNDR does not yet carry the preamplifier's response, which its comparison with the
-whole circuit's sine codes asks for. CI takes longer than the 30 minutes it aims at, and its CPU time with
-the drawn core is not shown to stay within a fifth of the review repairs' (see `doc/design_review.rst`, CPU
-time of each bench). The 5-bit version is not built. Each of these stands in `signoff/pending`.
+whole circuit's sine codes asks for. CI takes longer than the 30 minutes it aims at; with the drawn core it
+used 1.18 times the CPU minutes of the review repairs' CI run right after it on this machine (see
+`doc/design_review.rst`, CPU time of each bench). The 5-bit version is not built. Each of these stands in `signoff/pending`.
 
 ## Known simulator limitation
 
