@@ -67,20 +67,9 @@ proc pad3 {x y} {
     rect metal3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
 }
 
-# Join a metal1 line to a metal3 wire
-proc up {x y} {
-    via1 $x $y
-    kit_via via2 $x $y 0.28
-}
-
 # Join a metal3 wire to a metal4 track
 proc via34 {x y} {
     kit_via via3 $x $y 0.32
-}
-
-proc place_core {cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [internal $x] [internal $y]
 }
 
 # The column: every slice upright, the gaps bridged on every line but the dummy's inputs
@@ -137,8 +126,7 @@ foreach name {range_b range shield_p vinp shield_n vinn nbias} {
 # would be and a dummy ladder resistor tied to VSS, so that comparator 15 sees what the others see
 set guard_y [expr {$top_y + 1.0}]
 rect metal3 [expr {$column_x + 2.04}] [expr {$guard_y + 1.2}] [expr {$column_x + 23.9}] [expr {$guard_y + 21.0}]
-set dummy [device sky130_fd_pr__res_high_po_2p85 {l 0.52 viagr 100} [line_x ladder] [expr {$guard_y + 14.0}]]
-set dummy_half [lindex [half $dummy] 0]
+device sky130_fd_pr__res_high_po_2p85 {l 0.52 viagr 100} [line_x ladder] [expr {$guard_y + 14.0}]
 rect metal1 [expr {[line_x ladder] - 1.405}] [expr {$guard_y + 14.0 - 2.28}] [expr {[line_x vss_left] + 0.4}] [expr {$guard_y + 14.0 + 2.28}]
 foreach x [list [line_x vss_left] [line_x vss]] {
     via1 $x [expr {$guard_y + 4.0}]
@@ -212,7 +200,6 @@ foreach wire $wires {
     }
     incr index
 }
-set channel_left [expr {$channel_right - ($index - 1) * $track_pitch}]
 dict for {n x} $leftmost {
     set y [node_y $n]
     if {$n % 2 == 0} {

@@ -75,3 +75,12 @@ proc pin {name layer x y} {
     port make
 }
 
+# Join a metal2 lane to a metal3 spine, or a metal1 strip to both
+proc spine {x y} {
+    kit_via via2 $x $y 0.28
+}
+
+proc up {x y} {
+    via1 $x $y
+    spine $x $y
+}

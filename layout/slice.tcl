@@ -70,16 +70,6 @@ proc via1_tall {x y} {
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
-# Join a metal2 lane to a metal3 spine, or a metal1 strip to both
-proc spine {x y} {
-    kit_via via2 $x $y 0.28
-}
-
-proc up {x y} {
-    via1 $x $y
-    spine $x $y
-}
-
 # Guard ring side strip, 0.265 um inside the bounding box
 proc ring {x half} {
     return [expr {$x + ($half > 0 ? $half - 0.265 : $half + 0.265)}]
