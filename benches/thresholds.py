@@ -2,6 +2,7 @@
 """Threshold search of the comparator slices."""
 
 import argparse
+import functools
 import os
 import re
 import subprocess
@@ -65,10 +66,16 @@ def core_includes(netlist, cells=("slice", "ladder_segment", "clock_tree")):
     return lines + [f'.include "{ROOT}/cells/{cell}.spice"' for cell in missing], "slice" in missing
 
 
+@functools.lru_cache(maxsize=None)
+def extracted_file(netlist):
+    """Whether the netlist file holds the extracted core; a bench reads it once however many nets it names."""
+    return extracted(Path(netlist).read_text())
+
+
 def inner(netlist, path):
     """Name of a net inside the core instance xcore, given as xslice3.refp: hierarchical in the schematic
     core, flattened once extracted, where the layout comparison names it xslice3_refp."""
-    return "xcore." + (path.replace(".", "_") if extracted(Path(netlist).read_text()) else path)
+    return "xcore." + (path.replace(".", "_") if extracted_file(str(netlist)) else path)
 
 
 def split_core(text, slices, keep_others=False):
