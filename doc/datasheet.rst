@@ -197,17 +197,17 @@ corners and both ranges, or the mismatch samples where a row has them.
      - extracted core
    * - SNDR, 0.6 V range, -0.5 dBFS, 2039 cycles in 4096 samples
      - at least 24 dB
-     - 25.15 dB (worst sample)
-     - 25.15 to 25.85 dB over samples
+     - fails once the preamplifier's response is included; 25.15 dB without it (worst sample)
+     - 25.15 to 25.85 dB over samples, without the response
      - model
    * - SNDR without mismatch (project row)
      - at least 24 dB
-     - 25.93 dB
+     - 25.93 dB without the preamplifier's response (24.16 dB with it, on the work merged in commit 7a11c68)
      - tt only
      - model
    * - SNDR stretch goal
      - at least 25 dB
-     - 25.15 dB, met
+     - missed
      - as above
      - model
    * - Model against the whole circuit's transitions
@@ -341,8 +341,9 @@ input step, and gives kicks of up to 0.030 LSB (CI run of commit 9b55c05).
 
 .. image:: spectrum.png
 
-The SNDR of an ideal 4-bit quantizer on this sine is 25.89 dB. The model gives 25.93 dB at tt without
-mismatch and 25.15 to 25.85 dB over the mismatch samples (CI run of commit 9b55c05). The agreement bench searches every transition of
+The SNDR of an ideal 4-bit quantizer on this sine is 25.89 dB. Without the preamplifier's response, the
+model gives 25.93 dB at tt without mismatch and 25.15 to 25.85 dB over the mismatch samples (CI run of commit
+9b55c05). The agreement bench searches every transition of
 the whole circuit at tt with a servo, which reads D at 2.0 ns and bisects each transition in eight cycles,
 and compares them with the model's transitions, whose parameters come from block runs of the same sample and
 never from the servo run. Every deck of the bench draws the same mismatch for each device, and the bench
@@ -356,7 +357,10 @@ gain of 0.932 and 25 degrees of lag at 117.5 MHz). With the preamplifier's pole 
 and the latch's aperture from a ramp run, 19 differ (``agreement_sine``, a review bench outside sign-off, on
 the work merged in commit 7a11c68). These terms are not yet in the model that gives the
 SNDR rows: with them the nominal SNDR at tt reads 24.16 dB, mostly because the gain moves the sine to about
--1.1 dBFS, where an ideal 4-bit quantizer gives 24.05 to 24.47 dB.
+-1.1 dBFS, where an ideal 4-bit quantizer gives 24.05 to 24.47 dB. With them the SNDR row fails over the
+mismatch samples. The model with the response was not run at the 16 samples, but without it mismatch costs
+0.08 to 0.78 dB against the nominal figure, which takes the worst sample to about 23.4 dB, below the 24 dB
+row. The sign-off's SNDR rows pass only because their model leaves the response out.
 
 Encoder
 -------

@@ -316,3 +316,14 @@ tried was the tree's drive: branches of 12/24 um for 8/16 and a root of 8/16 um 
 (``signoff sim ... latency --corner ss_cold`` on commit 9b55c05), under the row, with slices 1 and 8 at 34.4
 and 35.0 ps again, so the drive explains only part of it. Comparator 15 sits under the guard row and takes
 REFN from the longest tap wire; which of the two holds the rest was not found.
+
+SNDR row missed with the preamplifier's response
+------------------------------------------------
+
+The preamplifier passes the 117.5 MHz sine with a gain of 0.932 and 25 degrees of lag (an .ac run of the
+whole core, extracted slice, on the work merged in commit 7a11c68), while the references reach it at DC, so
+the sine meets the thresholds near -1.1 dBFS and the quantization error stays where it was. With the pole
+and delay in the model, the nominal SNDR at tt fell from 25.93 to 24.16 dB. Mismatch cost 0.08 to 0.78 dB
+without the response (CI run of commit 9b55c05), which takes the worst of the 16 samples to about 23.4 dB,
+below the 24 dB row. The sign-off's SNDR rows run the model without the response and pass. No fix has been
+made, and the row stands in ``signoff/pending`` as not met.

@@ -99,9 +99,9 @@ is simulated from its netlists.
 | Reference and ladder taps from rest before the next edge | at most 0.1 LSB | 0.070 LSB | ss_cold, 0.6 V | extracted core |
 | The same, on the drawn core's own sign-off (`signoff/core.toml`) | at most 0.1 LSB | 0.070 LSB | ss_cold, 0.6 V | extracted core |
 | Threshold shift with the previous sample 2 mV to 7 LSB away (project row) | at most 0.05 LSB | 0.350 LSB, missed | ss_cold, 0.6 V | extracted core |
-| SNDR, 0.6 V range, 16 mismatch samples | at least 24 dB | 25.15 dB | tt | model |
-| SNDR without mismatch (project row) | at least 24 dB | 25.93 dB | tt | model |
-| SNDR stretch goal | at least 25 dB | 25.15 dB, met | tt | model |
+| SNDR, 0.6 V range, 16 mismatch samples | at least 24 dB | fails once the preamplifier's response is included; 25.15 dB without it | tt | model |
+| SNDR without mismatch (project row) | at least 24 dB | 25.93 dB without the preamplifier's response (24.16 dB with it, extracted slice, on the work merged in commit 7a11c68) | tt | model |
+| SNDR stretch goal | at least 25 dB | missed | tt | model |
 | Model against the whole circuit's transitions | at most 0.15 LSB | 0.020 LSB | tt, 0.6 V | model and extracted core |
 | Model against the whole circuit's transitions, 2 mismatch samples (project row) | at most 0.15 LSB | 0.020 LSB | tt, 0.6 V | model and extracted core |
 | Power, 250 MS/s, 1.2 V range | at most 8 mW | 5.13 mW | tt | extracted core |
@@ -129,12 +129,12 @@ core's; LVS catches both.
 
 `signoff/pending` lists every row, block and planted fault that is not built or not met yet, with its
 reason, and `make test` prints it. Every row of the specification is built and met on the drawn and
-extracted core, except the DNL stretch goal, which gates nothing. The project's hysteresis row is missed: a
-slice's threshold moves by up to 0.35 LSB with the size of the previous input step, and its fix lies in the
-slice's own devices. The latch's time constant meets its project row with 1% to spare, at comparator 15.
-The model that gives the SNDR does not yet carry the preamplifier's response, which its comparison with the
-whole circuit's sine codes asks for. CI takes longer than the 30 minutes it aims at; with the drawn core it
-used 1.18 times the CPU minutes of the review repairs' CI run right after it on this machine (see
+extracted core, except the SNDR row, which fails once the model carries the preamplifier's response, and the
+DNL stretch goal, which gates nothing. The SNDR stretch goal of 25 dB is missed as well. The sign-off's SNDR
+rows still pass, because the model that they run carries no preamplifier response. The project's hysteresis
+row is missed: a slice's threshold moves by up to 0.35 LSB with the size of the previous input step, and its
+fix lies in the slice's own devices. The latch's time constant meets its project row with 1% to spare, at
+comparator 15. CI takes longer than the 30 minutes it aims at; with the drawn core it used 1.18 times the CPU minutes of the review repairs' CI run right after it on this machine (see
 `doc/design_review.rst`, CPU time of each bench). The 5-bit version is not built. Each of these stands in `signoff/pending`.
 
 ## Known simulator limitation
