@@ -2,9 +2,11 @@ Blotherm datasheet
 ==================
 
 Blotherm is a 4-bit flash quantizer for the loop of a continuous-time delta-sigma modulator, on SKY130 at
-1.8 V. It samples the loop-filter output directly on the rising edge of CLK, with no sample-and-hold, and
-its binary code reaches the feedback DAC within 2.0 ns, half a period at 250 MS/s. RANGE selects a full
-scale of 1.2 V (LSB 75 mV) or 0.6 V (LSB 37.5 mV) peak-to-peak differential.
+1.8 V. It samples the loop-filter output directly, with no sample-and-hold, and its binary code reaches the
+feedback DAC within 2.0 ns of the rising edge of CLK, half a period at 250 MS/s. The codes follow the input
+as it stood 0.28 to 0.37 ns before that edge, and this lead adds to the loop's excess delay (see Sine
+conversion). RANGE selects a full scale of 1.2 V (LSB 75 mV) or 0.6 V (LSB 37.5 mV) peak-to-peak
+differential.
 
 Fifteen comparator slices and a dummy share a 32-segment ``res_high_po`` ladder of 202 ohm segments. Each
 slice selects its two references with lvt transmission gates, holds each on a 0.81 pF MIM capacitor,
@@ -273,7 +275,8 @@ corners and both ranges, or the mismatch samples where a row has them.
 
 The sine row allows 1 LSB, and every corner uses it. The miss is a sample within a fraction of an LSB of a
 threshold, where the slice's aperture, the preamplifier's pole and the threshold's memory of the previous
-sample decide it the other way (13 to 39 of the 100 samples differ from the ideal code by exactly 1 LSB).
+sample decide it the other way (10 to 38 of the 100 samples differ from the ideal code by exactly 1 LSB in
+the CI run of commit 513b97e, see Sine conversion).
 
 Latency
 -------
@@ -471,3 +474,58 @@ Sine conversion
 
 The codes of the 117.5 MHz sine at tt on both ranges, read at the DAC's edge, against the ideal code at the
 fitted sampling delay.
+
+The codes follow the input as it stood 0.28 to 0.37 ns before the 50% point of CLK at the pin, not the input
+at the edge. The input reaches the latches through the 100 ohm source and the preamplifier, whose lag
+(25 degrees at 117.5 MHz) is longer than the clock tree's insertion delay (0.148 ns at tt and 0.195 ns at
+ss_cold). The sine bench fits the sampling delay on a 1 ps grid from 0.5 ns before the edge to 1.0 ns after
+it, and takes the delay with the smallest largest code error, then the smallest summed error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Fitted sampling delay, before the CLK edge
+     - Samples 1 LSB off at that delay
+     - Largest error against the input at the CLK edge
+   * - tt
+     - 1.2 V
+     - 0.281 ns
+     - 12
+     - 2 LSB
+   * - tt
+     - 0.6 V
+     - 0.365 ns
+     - 20
+     - 2 LSB
+   * - ss_cold
+     - 1.2 V
+     - 0.280 ns
+     - 27
+     - 2 LSB
+   * - ss_cold
+     - 0.6 V
+     - 0.280 ns
+     - 38
+     - 2 LSB
+   * - ff_hot
+     - 1.2 V
+     - 0.281 ns
+     - 10
+     - 2 LSB
+   * - ff_hot
+     - 0.6 V
+     - 0.365 ns
+     - 15
+     - 2 LSB
+
+No code is more than 1 LSB off at the fitted delay. Any delay from 0.17 to 0.39 ns before the edge keeps every
+code within 1 LSB at every corner and range, while against the input at the CLK edge the codes are up to
+2 LSB off, and against the input at the latch clocks (0.148 ns after the edge at tt, 0.195 ns at ss_cold) up
+to 3 LSB (the sine bench of the clean-clone CI run of commit 513b97e, extracted core, with its codes read
+again against the input at those instants).
+
+The sampling delay adds to the loop's excess delay. The DAC takes D 2.0 ns after the CLK edge, so 2.28 to
+2.37 ns pass from the input that a code stands for to the DAC's edge, and the loop must compensate for that
+delay rather than for 2.0 ns.

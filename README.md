@@ -1,9 +1,13 @@
 # Blotherm
 
 Blotherm is a 4-bit flash quantizer for the loop of a continuous-time delta-sigma modulator, on SKY130 at
-1.8 V. It samples the loop-filter output directly on the rising edge of CLK, with no sample-and-hold, and its
-binary code reaches the feedback DAC within 2.0 ns, half a period at 250 MS/s. RANGE selects a full scale of
-1.2 V (LSB 75 mV) or 0.6 V (LSB 37.5 mV) peak-to-peak differential.
+1.8 V. It samples the loop-filter output directly, with no sample-and-hold, and its binary code reaches the
+feedback DAC within 2.0 ns of the rising edge of CLK, half a period at 250 MS/s. The codes follow the input as
+it stood 0.28 to 0.37 ns before that edge, because the preamplifier lags the input by more than the clock tree
+delays CLK (the sine bench's fitted sampling delay at every corner and on both ranges, clean-clone CI run of
+commit 513b97e, extracted core). That lead adds to the loop's excess delay, which is about 2.3 ns from the
+input that a code stands for to the DAC's edge. RANGE selects a full scale of 1.2 V (LSB 75 mV) or 0.6 V
+(LSB 37.5 mV) peak-to-peak differential.
 
 Fifteen comparator slices and a dummy share a 32-segment res_high_po ladder of 202 ohm segments. Each slice
 selects its two references with lvt transmission gates, holds each on a 0.81 pF MIM capacitor, compares them
