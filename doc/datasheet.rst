@@ -478,7 +478,7 @@ fitted sampling delay.
 The codes follow the input as it stood 0.28 to 0.37 ns before the 50% point of CLK at the pin, not the input
 at the edge. The input reaches the latches through the 100 ohm source and the preamplifier, whose lag
 (25 degrees at 117.5 MHz) is longer than the clock tree's insertion delay (0.148 ns at tt and 0.195 ns at
-ss_cold). The sine bench fits the sampling delay on a 1 ps grid from 0.5 ns before the edge to 1.0 ns after
+ss_cold, ``clock_skew_core`` on the core extracted from commit 9b55c05). The sine bench fits the sampling delay on a 1 ps grid from 0.5 ns before the edge to 1.0 ns after
 it, and takes the delay with the smallest largest code error, then the smallest summed error.
 
 .. list-table::

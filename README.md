@@ -138,8 +138,9 @@ DNL stretch goal, which gates nothing. The SNDR stretch goal of 25 dB is missed 
 rows still pass, because the model that they run carries no preamplifier response. The project's hysteresis
 row is missed: a slice's threshold moves by up to 0.35 LSB with the size of the previous input step, and its
 fix lies in the slice's own devices. The latch's time constant meets its project row with 1% to spare, at
-comparator 15. CI takes longer than the 30 minutes it aims at; with the drawn core it used 1.18 times the CPU minutes of the review repairs' CI run right after it on this machine (see
-`doc/design_review.rst`, CPU time of each bench). The 5-bit version is not built. Each of these stands in `signoff/pending`.
+comparator 15. CI takes longer than the 30 minutes it aims at; with the drawn core it used 1.18 times the
+CPU minutes of the review repairs' CI run right after it on this machine (see `doc/design_review.rst`, CPU
+time of each bench). The 5-bit version is not built. Each of these stands in `signoff/pending`.
 
 ## Known simulator limitation
 
